@@ -1,0 +1,50 @@
+vitra-duty startup: bias current after supply ramps of 1 us and 1 ms
+
+.include ../cells/bias_beta.spice
+
+* fast ramp, bias loaded by the amplifier and the comparator
+Vfast vdd_fast 0 pwl(0 0 1u {vdd})
+xbias_fast vdd_fast 0 ca_fast cmp_fast bias_beta
+Vprobe_fast ca_fast ca_fast_in 0
+xca_fast vdd_fast 0 inx_fast inr_fast ca_fast_in 0 outp_fast outn_fast camp
+xinteg_fast vdd_fast 0 0 outp_fast outn_fast integ
+xcmp_fast vdd_fast 0 cmp_fast outp_fast outn_fast flag_fast cmp
+Cx_fast inx_fast 0 3p
+Cr_fast inr_fast 0 3p
+Cflag_fast flag_fast 0 20f
+
+* slow ramp
+Vslow vdd_slow 0 pwl(0 0 1m {vdd})
+xbias_slow vdd_slow 0 ca_slow cmp_slow bias_beta
+Vprobe_slow ca_slow ca_slow_in 0
+xca_slow vdd_slow 0 inx_slow inr_slow ca_slow_in 0 outp_slow outn_slow camp
+xinteg_slow vdd_slow 0 0 outp_slow outn_slow integ
+xcmp_slow vdd_slow 0 cmp_slow outp_slow outn_slow flag_slow cmp
+Cx_slow inx_slow 0 3p
+Cr_slow inr_slow 0 3p
+Cflag_slow flag_slow 0 20f
+
+.save i(Vprobe_fast) i(Vprobe_slow)
+.tran 100n 1.3m
+
+.control
+run
+* within 5% of the final bias current, counted from the end of each ramp
+meas tran final_fast find i(Vprobe_fast) at=1.3m
+meas tran final_slow find i(Vprobe_slow) at=1.3m
+meas tran reach_fast when i(Vprobe_fast)=$&final_fast*0.95 cross=last
+meas tran reach_slow when i(Vprobe_slow)=$&final_slow*0.95 cross=last
+let fast = (reach_fast - 1u) * 1e6
+let slow = (reach_slow - 1m) * 1e6
+* a bias already settled when its ramp ends counts as 0
+if fast < 0
+  let fast = 0
+end
+if slow < 0
+  let slow = 0
+end
+echo "bias_na = $&final_fast"
+echo "settle_us = $&fast"
+echo "settle_us = $&slow"
+.endc
+.end

@@ -1,0 +1,145 @@
+* camp: fully differential common-gate current amplifier (K = 1/2) with CMFB and chopper SA1
+
+.subckt camp vdd vss inx inr ibias chop outp outn
+
+* bias input
+XMB1 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 125 nA
+XMB2 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 125 nA
+
+* pmos bias
+XMB3 pbias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMB4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit, 125 nA
+
+* input level
+XMB5 vb pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+XMB6 vb vb vlevel vss sky130_fd_pr__nfet_01v8 w=2.5 l=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ common-gate replica, 1/4
+XMB7 vlevel vlevel vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ inputs near 0.45 V
+
+* cascode level
+* The mirror units under the replica have their gates on vc and run in triode. They put the
+* cascode sources near 0.32 V, so the input mirror and the output sinks share one Vds.
+XMB8 vc pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+XMB9 vc vc vcbot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ cascode replica, 1/2
+XMB10 vcbot vc vcmid vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, series
+XMB11 vcmid vc vcend vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, series
+XMB12 vcend vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, series
+
+* pmos cascode bias
+XMB13 vcasp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMB14 vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ loads at 0.4 V Vsd
+
+* common-mode reference, vdd/2
+XMV1 vref vref vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal pair, about 90 nA
+XMV2 vss vss vref vref sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ equal pair, own well
+
+* input x
+XMX1 gx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+XMX2 gx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+XMX3 gx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+XMX4 gx pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+XMX5 gx vb inx vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, high gm
+XMX6 inx vc nx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
+XMX7 inx vc nx vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
+XMX8 nx gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMX9 nx gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMX10 nx gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMX11 nx gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XCX gx vss sky130_fd_pr__cap_mim_m3_1 w=25 l=30 $ input loop, 60 deg
+
+* input r
+XMR1 gr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+XMR2 gr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+XMR3 gr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+XMR4 gr pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source unit
+XMR5 gr vb inr vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, high gm
+XMR6 inr vc nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
+XMR7 inr vc nr vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
+XMR8 nr gr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMR9 nr gr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMR10 nr gr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMR11 nr gr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XCR gr vss sky130_fd_pr__cap_mim_m3_1 w=25 l=30 $ input loop, 60 deg
+
+* output sinks
+XMX12 dx gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMX13 dx gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMR12 dr gr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMR13 dr gr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+
+* chop drivers
+XMI1 chopb chop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMI2 chopb chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+XMI3 chopt chopb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+XMI4 chopt chopb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter
+
+* SA1, chop high sends side x to outn
+* SA1 switches at the cascode sources, never at outp/outn, because swapping the integrator
+* nodes would carry their parasitic charge across at every chop.
+XMS1 dx chopt casn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, low injection
+XMS2 dr chopt casp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, low injection
+XMS3 dx chopb casp vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, low injection
+XMS4 dr chopb casn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, low injection
+
+* nmos output cascodes
+XMC1 outp vc casp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
+XMC2 outn vc casn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ cascode unit
+
+* loads
+XML1 loada cmgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit, long for ro
+XML2 loada cmgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit, long for ro
+XML3 loadb cmgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit, long for ro
+XML4 loadb cmgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit, long for ro
+
+* SA1b, loads chopped with the sinks
+XMS5 loada chopb pcasn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, low injection
+XMS6 loadb chopb pcasp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, low injection
+XMS7 loada chopt pcasp vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, low injection
+XMS8 loadb chopt pcasn vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, low injection
+
+* pmos output cascodes
+XMC3 outp vcasp pcasp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, low Vsd
+XMC4 outn vcasp pcasn vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ wide, low Vsd
+
+* CMFB tails, one unit from each input side
+XMT1 tailp gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMT2 tailp gr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMT3 tailn gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+XMT4 tailn gr vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit
+
+* CMFB pairs and load diode
+XMP1 vdd outp tailp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ moderate inversion, wide range
+XMP2 cmgate vref tailp vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ moderate inversion, wide range
+XMP3 vdd outn tailn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ moderate inversion, wide range
+XMP4 cmgate vref tailn vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ moderate inversion, wide range
+XMD1 cmgate cmgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit
+XMD2 cmgate cmgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ load unit
+
+* wire load estimates, removed once the block is drawn
+Cw1 pbias vss 10f
+Cw2 vb vss 10f
+Cw3 vlevel vss 5f
+Cw4 vc vss 10f
+Cw5 vcbot vss 5f
+Cw6 vcmid vss 5f
+Cw7 vcend vss 5f
+Cw8 vcasp vss 5f
+Cw9 vref vss 5f
+Cw10 gx vss 15f
+Cw11 gr vss 15f
+Cw12 nx vss 5f
+Cw13 nr vss 5f
+Cw14 dx vss 5f
+Cw15 dr vss 5f
+Cw16 chopb vss 5f
+Cw17 chopt vss 10f
+Cw18 casp vss 5f
+Cw19 casn vss 5f
+Cw20 loada vss 5f
+Cw21 loadb vss 5f
+Cw22 pcasp vss 5f
+Cw23 pcasn vss 5f
+Cw24 tailp vss 5f
+Cw25 tailn vss 5f
+Cw26 cmgate vss 10f
+
+.ends camp

@@ -1,0 +1,68 @@
+* cmp: continuous-time comparator for the integrator nodes, out high when inp > inn
+
+.subckt cmp vdd vss ibias inp inn out
+
+* bias and tails, 250 nA units
+XMB    ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode, long L
+XMT1a  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 750 nA
+XMT1b  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 750 nA
+XMT1c  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 750 nA
+XMT2a  tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage 500 nA
+XMT2b  tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage 500 nA
+XMT3a  tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain stage 500 nA
+XMT3b  tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain stage 500 nA
+
+* preamp
+XM1a   pre_n inp tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 um2 for matching
+XM1b   pre_p inn tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 um2 for matching
+XML1a  pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
+XML1b  pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
+XML1c  pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
+XML1d  pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
+XMX1a  pre_n pre_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
+XMX1b  pre_p pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
+
+* second stage
+XM2a   mid_p pre_n tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on preamp
+XM2b   mid_n pre_p tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on preamp
+XML2a  mid_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
+XML2b  mid_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
+XML2c  mid_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
+XML2d  mid_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
+XMX2a  mid_p mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
+XMX2b  mid_n mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
+
+* gain stage, rail to rail at node gain
+XM3a   mirror_n mid_p tail3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt for headroom
+XM3b   mirror_p mid_n tail3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt for headroom
+XMM3a  mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input
+XMM3b  mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input
+XMU3a  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, gain 2
+XMU3b  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, gain 2
+XMF3a  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold to sink, gain 2
+XMF3b  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold to sink, gain 2
+XMS3   sink sink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink diode
+XMD3   gain sink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down, matches diode
+
+* output inverters
+* The first inverter trips near 0.65 V, where node gain rests at balance, to keep the systematic offset low.
+XMI1p  invert gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low threshold
+XMI1n  invert gain vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong, low threshold
+XMI2p  out invert vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives logic input
+XMI2n  out invert vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives logic input
+
+* wire-load estimates, removed once the block is drawn
+Ctail1 tail1 vss 3f
+Ctail2 tail2 vss 3f
+Ctail3 tail3 vss 3f
+Cpre_p pre_p vss 3f
+Cpre_n pre_n vss 3f
+Cmid_p mid_p vss 3f
+Cmid_n mid_n vss 3f
+Cmirror_p mirror_p vss 3f
+Cmirror_n mirror_n vss 3f
+Csink sink vss 3f
+Cgain gain vss 3f
+Cinvert invert vss 3f
+
+.ends cmp

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Bench figures from the PWM waveform that a converter deck writes (name = number lines)."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from durations import WaveformError, pulses, read_waveform, steady, worst  # noqa: E402
+
+
+def by_dc(rows):
+    groups = {}
+    for dc, width in rows:
+        groups.setdefault(dc, []).append(width)
+    return groups
+
+
+def convert(wave):
+    """Full-scale pulse width at +dC and -dC, each printed once."""
+    found, edges = pulses(wave)
+    groups = by_dc(steady(wave, found, edges))
+    full = max((abs(dc) for dc in groups), default=0.0)
+    if full == 0.0:
+        raise WaveformError("no steady conversion at a non-zero dC")
+    figures = []
+    for dc in (full, -full):
+        widths = groups.get(dc, [])
+        right = [abs(width) for width in widths if width * dc > 0]
+        # a conversion with no pulse or a pulse of the wrong sign leaves the figure undefined
+        value = float(np.mean(right)) * 1e6 if widths and len(right) == len(widths) else math.nan
+        figures.append(("tau_fs_us", value))
+        figures.append(("conversions", len(widths)))
+    return figures
+
+
+def linearity(wave):
+    """End-point nonlinearity of the mean signed width, in % of the full-scale width."""
+    found, edges = pulses(wave)
+    groups = by_dc(steady(wave, found, edges))
+    points = sorted(groups)
+    if len(points) < 3:
+        raise WaveformError(f"{len(points)} steady dC points; linearity needs at least 3")
+    means = np.array([np.mean(groups[dc]) for dc in points])
+    low, high = points[0], points[-1]
+    slope = (means[-1] - means[0]) / (high - low)
+    line = means[0] + slope * (np.array(points) - low)
+    full = max(abs(means[0]), abs(means[-1]))
+    errors = (means - line) / full * 100
+    figures = [("point_ff", dc) for dc in points] + [("mean_us", mean * 1e6) for mean in means]
+    figures.append(("gain_ns_per_ff", slope * 1e9))
+    figures.append(("inl_pct_fs", abs(worst(list(errors), 0.0))))
+    return figures
+
+
+def latency(wave):
+    """CLK periods from each sign change of dC to the first pulse of the new sign."""
+    found, edges = pulses(wave)
+    time, dc = wave["time"], wave["v(dcf)"]
+    period = float(np.median(np.diff(edges)))
+    changes = []
+    for index in np.nonzero(np.sign(dc[1:]) * np.sign(dc[:-1]) < 0)[0]:
+        changes.append((float(time[index + 1]), float(np.sign(dc[index + 1]))))
+    if not changes:
+        raise WaveformError("dC never changes sign")
+    figures = []
+    for number, (changed, sign) in enumerate(changes):
+        until = changes[number + 1][0] if number + 1 < len(changes) else float(time[-1])
+        right = [pulse.start for pulse in found if changed < pulse.start < until and pulse.width * sign > 0]
+        figures.append(("latency_periods", (right[0] - changed) / period if right else math.nan))
+    return figures
+
+
+def offset(wave):
+    """Zero-dC offset in fF from the +dC and -dC points, and from each polarity alone."""
+    found, edges = pulses(wave)
+    groups = by_dc(steady(wave, found, edges))
+    if len(groups) != 2 or min(groups) >= 0 or max(groups) <= 0:
+        raise WaveformError(f"the offset needs one positive and one negative dC, found {sorted(groups)}")
+    low, high = min(groups), max(groups)
+    wide_low, wide_high = np.mean(groups[low]), np.mean(groups[high])
+    gain = (wide_high - wide_low) / (high - low)
+    if gain <= 0:
+        raise WaveformError("the pulse width does not grow with dC")
+    return [("gain_ns_per_ff", gain * 1e9), ("offset_ff", float(low - wide_low / gain))]
+
+
+FIGURES = {"convert": convert, "linearity": linearity, "sign": latency, "offset": offset}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("waveform", nargs="?", help="wrdata file; default: pwm.txt in $SIGNOFF_DIR")
+    args = parser.parse_args(argv)
+    path = args.waveform or Path(os.environ.get("SIGNOFF_DIR", ".")) / "pwm.txt"
+    try:
+        figures = FIGURES[args.bench](read_waveform(path))
+    except WaveformError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
