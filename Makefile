@@ -33,6 +33,8 @@ records: $(COSIM)
 	mkdir -p doc/records
 	-signoff sim signoff/vitra.toml convert --corner tt --at code=31 > doc/records/convert_code31_tt.txt 2>&1
 	-signoff sim signoff/vitra.toml convert --corner tt --at code=1 --at dcfs=20 > doc/records/convert_code1_tt.txt 2>&1
+	-signoff sim signoff/vitra.toml overrange --corner tt > doc/records/overrange_tt.txt 2>&1
+	-signoff sim signoff/vitra.toml deadband --corner tt > doc/records/deadband_tt.txt 2>&1
 
 clean:
 	rm -rf build

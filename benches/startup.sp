@@ -43,7 +43,8 @@ end
 if slow < 0
   let slow = 0
 end
-echo "bias_na = $&final_fast"
+let bias = final_fast*1e9
+echo "bias_na = $&bias"
 echo "settle_us = $&fast"
 echo "settle_us = $&slow"
 .endc

@@ -75,18 +75,37 @@ def latency(wave):
     return figures
 
 
-def offset(wave):
-    """Zero-dC offset in fF from the +dC and -dC points, and from each polarity alone."""
+def offset(wave, nominal_gain_ns=40.0):
+    """Zero-dC offset in fF, from each polarity's own pulses at the nominal gain.
+
+    An error current that enters after the chopper lengthens the pulses of both
+    polarities alike, so the intercept of the two points cancels it. We divide each
+    polarity's pulse by the nominal gain (2 V_E / I_D) instead and report the error
+    of larger magnitude.
+    """
     found, edges = pulses(wave)
     groups = by_dc(steady(wave, found, edges))
     if len(groups) != 2 or min(groups) >= 0 or max(groups) <= 0:
         raise WaveformError(f"the offset needs one positive and one negative dC, found {sorted(groups)}")
     low, high = min(groups), max(groups)
-    wide_low, wide_high = np.mean(groups[low]), np.mean(groups[high])
-    gain = (wide_high - wide_low) / (high - low)
-    if gain <= 0:
-        raise WaveformError("the pulse width does not grow with dC")
-    return [("gain_ns_per_ff", gain * 1e9), ("offset_ff", float(low - wide_low / gain))]
+    errors = [float(np.mean(groups[dc])) / (nominal_gain_ns * 1e-9) - dc for dc in (high, low)]
+    slope = (np.mean(groups[high]) - np.mean(groups[low])) / (high - low)
+    intercept = low - np.mean(groups[low]) / slope if slope > 0 else math.nan
+    return [("offset_positive_ff", errors[0]), ("offset_negative_ff", errors[1]),
+            ("intercept_ff", float(intercept)), ("offset_ff", worst(errors, 0.0))]
+
+
+def drift(waves):
+    """Spread of each full-scale width over temperature, in % of its mean ({temp: wave})."""
+    if len(waves) < 2:
+        raise WaveformError(f"drift needs runs at two temperatures or more, found {len(waves)}")
+    widths = {}
+    for temp, wave in sorted(waves.items()):
+        for side, (_, value) in zip(("positive", "negative"), [pair for pair in convert(wave) if pair[0] == "tau_fs_us"]):
+            widths.setdefault(side, []).append(value)
+            yield (f"tau_{side}_{temp:g}c_us", value)
+    for values in widths.values():
+        yield ("fs_drift_pct", (max(values) - min(values)) / np.mean(values) * 100)
 
 
 FIGURES = {"convert": convert, "linearity": linearity, "sign": latency, "offset": offset}
@@ -94,12 +113,17 @@ FIGURES = {"convert": convert, "linearity": linearity, "sign": latency, "offset"
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(FIGURES))
+    parser.add_argument("bench", choices=sorted([*FIGURES, "drift"]))
     parser.add_argument("waveform", nargs="?", help="wrdata file; default: pwm.txt in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    path = args.waveform or Path(os.environ.get("SIGNOFF_DIR", ".")) / "pwm.txt"
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = FIGURES[args.bench](read_waveform(path))
+        if args.bench == "drift":
+            # one file a temperature, pwm_<celsius>.txt
+            paths = [Path(args.waveform)] if args.waveform else sorted(folder.glob("pwm_*.txt"))
+            figures = list(drift({float(path.stem.split("_", 1)[1]): read_waveform(path) for path in paths}))
+        else:
+            figures = FIGURES[args.bench](read_waveform(args.waveform or folder / "pwm.txt"))
     except WaveformError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

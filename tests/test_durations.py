@@ -125,13 +125,19 @@ def test_latency_counts_periods_from_the_change(tmp_path):
     assert value == pytest.approx((FIRST_EDGE + 14 * PERIOD + 2e-8 - change) / PERIOD, abs=0.01)
 
 
-def test_offset_intercept(tmp_path):
-    # 40 ns/fF with a 10 fF offset: +50 fF gives 1.6 us, -50 fF gives 2.4 us
-    marks = positive(10, 1.6e-6) + [(w + 10, 2.4e-6) for w, _ in negative(10, 0)]
+@pytest.mark.parametrize("widths, expected", [
+    ((1.6e-6, 2.4e-6), (-10.0, -10.0, -10.0)),    # a plain offset: both read 10 fF low
+    ((2.4e-6, 2.4e-6), (10.0, -10.0, 10.0)),      # error after the chopper, which the intercept hides
+    ((2.4e-6, 2.2e-6), (10.0, -5.0, 10.0)),       # unequal errors, positive one larger
+    ((2.2e-6, 2.4e-6), (5.0, -10.0, -10.0)),      # the same, negative one larger
+])
+def test_offset_per_polarity(tmp_path, widths, expected):
+    marks = positive(10, widths[0]) + [(w + 10, widths[1]) for w, _ in negative(10, 0)]
     path = waveform(tmp_path / "w.txt", marks, [(0, 50.0), (FIRST_EDGE + 10 * PERIOD, -50.0)], windows=20)
     result = dict(figures.offset(read_waveform(path)))
-    assert result["offset_ff"] == pytest.approx(10.0, abs=0.1)
-    assert result["gain_ns_per_ff"] == pytest.approx(40.0, abs=0.2)
+    assert result["offset_positive_ff"] == pytest.approx(expected[0], abs=0.1)
+    assert result["offset_negative_ff"] == pytest.approx(expected[1], abs=0.1)
+    assert result["offset_ff"] == pytest.approx(expected[2], abs=0.1)
 
 
 @pytest.mark.parametrize("name, words", [
@@ -149,3 +155,21 @@ def test_command_fails_on_garbled_input():
     done = subprocess.run([sys.executable, str(ROOT / "scripts" / "figures.py"), "convert", str(CASES / "garbled.txt")],
                           capture_output=True, text=True)
     assert done.returncode == 1 and "not a row of numbers" in done.stderr and "tau_fs_us" not in done.stdout
+
+
+def full_scale_wave(path, width):
+    marks = positive(12, width) + [(w + 12, width) for w, _ in negative(12, 0)]
+    return read_waveform(waveform(path, marks, [(0, 200.0), (FIRST_EDGE + 12 * PERIOD, -200.0)]))
+
+
+@pytest.mark.parametrize("order", [(8.0e-6, 8.16e-6), (8.16e-6, 8.0e-6)])
+def test_drift_spread_in_both_orders(tmp_path, order):
+    waves = {temp: full_scale_wave(tmp_path / f"w{temp}.txt", width) for temp, width in zip((0.0, 70.0), order)}
+    result = list(figures.drift(waves))
+    # 0.16 us spread about an 8.08 us mean
+    assert values(result, "fs_drift_pct") == pytest.approx([1.98, 1.98], abs=0.02)
+
+
+def test_drift_needs_two_temperatures(tmp_path):
+    with pytest.raises(WaveformError, match="two temperatures"):
+        list(figures.drift({27.0: full_scale_wave(tmp_path / "w.txt", 8e-6)}))

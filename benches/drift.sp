@@ -1,0 +1,25 @@
+vitra-duty drift: full-scale pulse width at 0, 27 and 70 C
+
+.include ../cells/vitra_duty.spice
+.include rig.inc
+
+Vdc dcf 0 pwl(0 200 340u 200 340.01u -200)
+
+.save v(clk) v(rst_n) v(pwm) v(dcf)
+.tran 50n 740u
+
+.control
+set wr_singlescale
+set wr_vecnames
+option temp=0
+run
+wrdata pwm_0.txt v(clk) v(rst_n) v(pwm) v(dcf)
+reset
+option temp=27
+run
+wrdata pwm_27.txt v(clk) v(rst_n) v(pwm) v(dcf)
+reset
+option temp=70
+run
+wrdata pwm_70.txt v(clk) v(rst_n) v(pwm) v(dcf)
+.endc

@@ -1,0 +1,73 @@
+# vitra-duty
+
+vitra-duty is a capacitance-to-duration interface for a differential MEMS sensor on SKY130 at 1.8 V. The sensor's dC (up to +-200 fF) becomes the width of a pulse on one pin, and the half of the conversion that holds the pulse gives the sign, so a microcontroller reads it with one timer input. It is a dual-clock charge-balancing converter after the thesis "Design of a CMOS capacitance-to-duration converter optimised for noise and power consumption" (University of Pisa, chapters 3 to 5), with a square excitation and a Mealy sign-detection state machine that switches the polarity at the sample that detects the change. The target is 1 fF rms per conversion at under 36 uW.
+
+```
+            E (0 to 0.8 V, follows CLK)
+            |
+     C_x ===+=== C_r                      I_D, dI_B (y, db)
+            |                          +-------------------- idac <-- iref, code[4:0]
+  inx ------+------ inr                |
+   |                 |                 v
+ +-+-----------------+-+  outp  +-----------+      +-----+   cmp   +-------------+
+ | camp: common-gate   |========| integ     |=====>| cmp |-------->| vitra_ctrl  |--> pwm
+ | CA, SA1/SA1b, CMFB  |  outn  | 2 x 8 pF  |      +-----+         | (d_cosim)   |
+ +---------------------+        +-----------+         ^            +-------------+
+     ^ ib_ca      ^ chop             ^ cs             | ib_cmp      ^ clk, rst_n
+     |            +------------------+----------------|-------------+ chop, cs, y, db
+ bias_beta ---------------------------------------------+
+```
+
+Each excitation edge pushes 0.8 V x C into both sensing nodes. The current amplifier (camp) holds them at about 0.46 V and passes half of each side's charge to the integrator through the chopper SA1, which is driven by CLK xor POL, so every edge adds 0.1 mV per fF to V_d once the polarity is right. The DAC discharges the integrator during the pulse, and charge balance gives tau = 2 dC V_E / I_D, 8 us at 200 fF and code 10 (40 ns/fF). The gain depends only on V_E, the mirror ratio and I_D against IREF.
+
+## Results
+
+Every figure is from the schematic (transistor level with estimated wire loads, logic in d_cosim), run with `signoff sim signoff/vitra.toml BENCH --corner C` on 2026-12-22. The whole of `signoff run` is the sign-off.
+
+| row | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.93 us | 8.00 us | 7.91 us | convert |
+| nonlinearity, 9 points | 1 %FS | 0.20 %FS | see signoff/pending | see signoff/pending | linearity |
+| sign detection latency | 4 periods | 3.99 | 3.99 | 3.99 | sign |
+| sign change between unequal magnitudes (project row) | 4 periods | 5.49, missed | | | sign_unequal |
+| full-scale drift, 0 to 70 C | 2 % | 0.32 % | | | drift |
+| CMFB phase margin | 50 deg | 83.7 deg | 80.5 deg | 82.6 deg | cmfb |
+| supply power | 36 uW | 11.9 uW | | | power |
+| bias start-up, 1 us and 1 ms ramps | 100 us | 0.16 us | 0.59 us | 0.03 us | startup |
+| zero-dC offset, 3 sigma | 25 fF | missed (2 samples) | | | offset |
+
+Resolution, the model's gain agreement, the logic bench and the flow are not built yet; signoff/pending lists them with every other open item. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts (7.9 us and 2.55 us, `make records`, doc/records).
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
+| clk | input | 50 kHz, 50% duty, CMOS levels |
+| rst_n | input | active low; release it while CLK is low, at least 1 us from a rising edge |
+| inx, inr | analog | sensing nodes of C_x and C_r |
+| iref | analog | 128 nA drawn out of the pin |
+| b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 nominal |
+| pwm | output | the pulse, 10 pF load |
+
+CK2 goes high at the first CLK rising edge after rst_n is released, so the first whole CLK period after release is a CK2-high window, and windows alternate from there. A pulse in a CK2-low window means dC > 0, a pulse in a CK2-high window dC < 0. A pulse that fills its whole window marks over-range. The excitation E must change 50 to 200 ns after each CLK edge (high while CLK is high) so that the chopper has switched before the charge arrives.
+
+## Building and testing
+
+```
+make
+make test
+```
+
+`make` builds the control logic into the d_cosim library (Verilator through ngspice's vlnggen). `make test` runs the unit tests of the measurement scripts and then `signoff run` on every configuration in signoff/. The project needs the `signoff` command, which is installed on the development machines. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `make records` runs the long records kept in doc/records. The CI script `.ci/run` installs what the build uses (make, g++, and numpy, scipy and pytest from PyPI) and runs both commands.
+
+## Layout of the repository
+
+| folder | content |
+|---|---|
+| cells/ | one SPICE subcircuit a block, and the top netlist vitra_duty.spice |
+| rtl/ | the control logic in SystemVerilog and its vector wrapper for d_cosim |
+| benches/ | ngspice decks, one a figure, and the shared rig around the converter |
+| scripts/ | pulse-width extraction and bench figures |
+| signoff/ | the configuration, the locked limits and the list of open items |
+| doc/ | design notes, the design review and recorded runs |

@@ -1,0 +1,35 @@
+# Design notes
+
+Each entry is a failure met while building the first converter, with its cause and the fix that went in.
+
+## Converter deck stalled at the first logic event
+
+The first whole-converter runs stopped with "Timestep too small" a nanosecond after the logic drove any line into the analog blocks (at 1 ns, then at the reset release and the first CLK edge once the earlier events were moved). The sensor was modelled with behavioural current sources, `I=ddt(C(t) * v(e, in))`, and their derivative state did not survive the event-driven breakpoints of d_cosim. A small deck with the amplifier, the logic and plain capacitors ran, and the same deck with the ddt() sources failed. The sensor is now a charge-defined capacitor, `q='(1p + v(dcf)*1f) * v(e, inx)'`, which gives the same charge and lets dC change during a run.
+
+## Bias start-up device left on
+
+The first start-up pull-up was one 0.42/20 PMOS with its gate at ground. It sourced about 0.5 uA, more than the release device (gate on n1) could sink, so the start-up transistor stayed on and the core ran at 580 nA instead of 250 nA. The pull-up is now three such devices in series (tens of nA) and the release device is 4/0.5. The core then runs at 242 nA at tt, 252 nA at ss_cold and 235 nA at ff_hot, with the kick node below 0.1 V.
+
+## d_cosim library name
+
+`ngspice vlnggen` names the shared library after the last `.v` file among its arguments, so SystemVerilog sources give a library called `.so`. The Makefile links the objects that vlnggen compiled into `build/cosim/vitra_ctrl.so` itself.
+
+## Current amplifier gain 1.5% low
+
+In the first camp the mirror input's drain was the sensing node itself, so it moved with every excitation edge and the mirrored charge came out 1.5% low, differently for rising and falling edges. Two units of the lvt output cascode now sit between each input node and its mirror, and a replica cascode holds both mirror drains near 0.32 V. The step per edge at 200 fF is now 19.86 to 19.94 mV against 20 mV.
+
+## Integrator droop between edges
+
+With 1.4 Gohm of output resistance per side, V_d sagged by 0.13% of a step at V_d = 160 mV between edges. Longer loads, longer cascodes and the 0.32 V mirror drains raised it to about 5.6 Gohm.
+
+## Comparator too slow
+
+A first comparator with L = 1 loads and lvt pairs took about 100 ns on the 11 mV/us ramp. The loads' gate capacitance limited each stage. L = 0.5 loads, smaller second-stage and gain-stage pairs and 2:1 output mirrors brought it to 49.5 ns at tt. It is 63 ns at ss_cold, over the 50 ns target, which shortens the pulse end by 0.7 mV of ramp and so does not move tau to first order.
+
+## Comparator offset from the output inverter
+
+The gain-stage output rests near 0.63 V while the first output inverter tripped near 0.9 V, which showed up as 0.1 to 0.3 mV of systematic offset and a long delay on slow ramps. The first inverter is now skewed to trip near 0.65 V.
+
+## CPU time
+
+One whole-converter run (the convert deck, 740 us simulated, every block at transistor level with the logic in d_cosim) took 60 s of CPU at tt on this machine, so about 80 s a simulated millisecond on one thread.
