@@ -70,8 +70,10 @@ def latency(wave):
     figures = []
     for number, (changed, sign) in enumerate(changes):
         until = changes[number + 1][0] if number + 1 < len(changes) else float(time[-1])
-        right = [pulse.start for pulse in found if changed < pulse.start < until and pulse.width * sign > 0]
-        figures.append(("latency_periods", (right[0] - changed) / period if right else math.nan))
+        right = [pulse for pulse in found if changed < pulse.start < until and pulse.width * sign > 0]
+        figures.append(("latency_periods", (right[0].start - changed) / period if right else math.nan))
+        # an analog companion, so that mismatch samples differ even where the count does not
+        figures.append(("first_width_us", abs(right[0].width) * 1e6 if right else math.nan))
     return figures
 
 

@@ -121,8 +121,10 @@ def test_latency_counts_periods_from_the_change(tmp_path):
     # a wrong positive pulse at window 9, then the first negative one at window 14
     path = waveform(tmp_path / "w.txt", positive(8, 4e-6) + [(9, 2e-6), (14, 3e-6), (16, 3e-6)],
                     [(0, 100.0), (change, -100.0)], windows=20)
-    (value,) = values(figures.latency(read_waveform(path)), "latency_periods")
+    result = figures.latency(read_waveform(path))
+    (value,) = values(result, "latency_periods")
     assert value == pytest.approx((FIRST_EDGE + 14 * PERIOD + 2e-8 - change) / PERIOD, abs=0.01)
+    assert values(result, "first_width_us") == pytest.approx([3.0], abs=0.02)
 
 
 @pytest.mark.parametrize("widths, expected", [

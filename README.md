@@ -27,9 +27,10 @@ Every figure is from the schematic (transistor level with estimated wire loads, 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.93 us | 8.00 us | 7.91 us | convert |
-| nonlinearity, 9 points | 1 %FS | 0.20 %FS | see signoff/pending | see signoff/pending | linearity |
+| nonlinearity, 9 points | 1 %FS | 0.20 %FS | 0.06 %FS | 0.24 %FS | linearity |
 | sign detection latency | 4 periods | 3.99 | 3.99 | 3.99 | sign |
 | sign change between unequal magnitudes (project row) | 4 periods | 5.49, missed | | | sign_unequal |
+| +-10 fF sign changes under mismatch (project row) | 4 periods | 3 of 5 samples lock out one polarity | | | sign_small |
 | full-scale drift, 0 to 70 C | 2 % | 0.32 % | | | drift |
 | CMFB phase margin | 50 deg | 83.7 deg | 80.5 deg | 82.6 deg | cmfb |
 | supply power | 36 uW | 11.9 uW | | | power |
