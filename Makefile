@@ -4,7 +4,7 @@ COSIM := build/cosim/vitra_ctrl.so
 RTL := rtl/vitra_cosim.sv rtl/vitra_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim test unit signoff records clean
+.PHONY: all cosim test unit signoff logic records clean
 
 all: cosim
 
@@ -21,6 +21,12 @@ $(COSIM): $(RTL)
 	rm -f build/cosim/.so
 
 test: unit signoff
+
+# self-checking bench and reset test of the control logic in Icarus
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/vitra_ctrl_tb benches/vitra_ctrl_tb.sv rtl/vitra_ctrl.sv
+	vvp -n build/logic/vitra_ctrl_tb
 
 unit:
 	python3 -m pytest -q tests

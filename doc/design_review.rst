@@ -48,7 +48,7 @@ a make target is named.
        first pulse after a toggle is 110 to 300 fF long and the 0 fF point moves.
      - CS lasts one CLK half period and ends on the mid-window edge, about 10 mV of margin.
      - sign at 10 fF (first pulse after a toggle 1.07 us against 0.41 us settled); linearity
-       0 fF point.
+       0 fF point; ``make records``: deadband at -3, 0 and +3 fF (-0.14, 0 and +0.14 us mean).
    * - R6
      - serious
      - SA1 at the integrator nodes moves their parasitic charge in the signal direction at every
@@ -59,7 +59,8 @@ a make target is named.
      - medium
      - A shock or a stopped clock winds the integrator into the amplifier's output limit.
      - A pulse still high at the end of its window asserts CS for the next half period.
-     - Not run yet: the +600 to -200 fF record is listed as pending.
+     - ``make records``: overrange, +600 fF then -200 fF, first negative pulse after 3.0
+       periods at tt.
    * - R8
      - medium
      - The offset budget reaches 28 fF at ss_cold with the budgeted mirror area.
@@ -76,7 +77,8 @@ a make target is named.
      - After a toggle the amplifier's offset current over the half period after CS can use up
        the 10 mV margin at 10 fF and lock out one polarity.
      - None yet.
-     - The +-10 fF sign steps under mismatch are not run yet, pending.
+     - sign_small_mismatch, its own row of five samples: in three samples one polarity never
+       forms a pulse at tt. It follows the offset row, pending.
    * - S3
      - serious
      - An error current that enters after the chopper lengthens both polarities' pulses alike,

@@ -62,7 +62,8 @@ module vitra_ctrl (
         end else begin
           pol        <= ~pol;
           reset_half <= 1'b1;
-          state      <= (state == TRY) ? ZERO : TRY;
+          if (state == TRY) state <= ZERO;
+          else state <= TRY;
         end
       end else if (pwm) begin
         // over-range: the pulse outlived its window

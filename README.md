@@ -36,8 +36,9 @@ Every figure is from the schematic (transistor level with estimated wire loads, 
 | supply power | 36 uW | 11.9 uW | | | power |
 | bias start-up, 1 us and 1 ms ramps | 100 us | 0.16 us | 0.59 us | 0.03 us | startup |
 | zero-dC offset, 3 sigma | 25 fF | missed (2 samples) | | | offset |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (Icarus, RTL) | | | logic |
 
-Resolution, the model's gain agreement, the logic bench and the flow are not built yet; signoff/pending lists them with every other open item. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts (7.9 us and 2.55 us, `make records`, doc/records).
+Resolution, the model's gain agreement and the flow are not built yet; signoff/pending lists them with every other open item. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts (7.9 us and 2.55 us, `make records`, doc/records).
 
 ## Ports
 
@@ -68,7 +69,8 @@ make test
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top netlist vitra_duty.spice |
 | rtl/ | the control logic in SystemVerilog and its vector wrapper for d_cosim |
-| benches/ | ngspice decks, one a figure, and the shared rig around the converter |
+| benches/ | ngspice decks, one a figure, the shared rig around the converter, and the logic testbench |
 | scripts/ | pulse-width extraction and bench figures |
+| tests/ | unit tests of the scripts, their input cases, and planted faults |
 | signoff/ | the configuration, the locked limits and the list of open items |
 | doc/ | design notes, the design review and recorded runs |
