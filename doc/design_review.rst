@@ -65,7 +65,8 @@ a make target is named.
      - medium
      - The offset budget reaches 28 fF at ss_cold with the budgeted mirror area.
      - Mirrors sized for 11 fF at tt.
-     - offset, 30 samples at tt: missed, see signoff/pending.
+     - offset, 30 samples at tt: mean +- 3 sigma from -26.9 to +30.9 fF, missed, because one
+       sample lost a polarity after a toggle; pending.
    * - S1
      - serious
      - A change from +200 to -10 fF just after the mid edge of the inactive window keeps forming
@@ -76,9 +77,11 @@ a make target is named.
      - serious
      - After a toggle the amplifier's offset current over the half period after CS can use up
        the 10 mV margin at 10 fF and lock out one polarity.
-     - None yet.
-     - sign_small_mismatch, its own row of five samples: in three samples one polarity never
-       forms a pulse at tt. It follows the offset row, pending.
+     - The amplifier's mirrors, sources and loads were enlarged, which cut its chopped DC
+       current from 6.3 to 2.3 nA sigma. The comparator's 6.7 mV sigma offset is still open.
+     - sign_small_mismatch, its own row of five samples: one polarity never forms a pulse in
+       three samples with the first amplifier and in one after its mirrors were enlarged;
+       pending, with the comparator's offset.
    * - S3
      - serious
      - An error current that enters after the chopper lengthens both polarities' pulses alike,

@@ -39,3 +39,7 @@ One whole-converter run (the convert deck, 740 us simulated, every block at tran
 Two mismatch samples of the offset bench gave -57 and -6 fF for the positive polarity. Re-running one sample with mismatch in one block at a time (same draw) showed that it was no linear offset. After a toggle the integrator starts from zero and has 10 us to ramp above the comparator's threshold. The margin is 10 us x (dI_B - I_D + D) / 8 pF plus one edge, minus the comparator offset, where D is the amplifier's chopped DC differential current. At 50 fF that is about 15 mV, while D (6.3 nA sigma, 7.9 mV in 10 us) and the comparator offset (6.7 mV sigma) each took half of it, so the converter settled into wrong-sign pulses. The linear part, from block benches over 20 seeds, was 5.2 fF sigma from camp (sink mirrors and loads alike), 0.07 fF from idac and nothing measurable from the comparator.
 
 The amplifier's gx/gr mirror units are now series pairs of w=2 l=20, the current-source units w=2 l=16, and the loads and CMFB diode series pairs of standard-Vt w=2 l=16. Over 10 seeds this gave 2.6 fF sigma of linear offset and 2.3 nA of D, at the same 2.5 uA. The CMFB phase margin went from 83 to 70 degrees (tt, ss_cold and ff_hot). The comparator's offset, 6.7 mV sigma against 1.7 mV in the budget, is still open, as is a larger acquisition ramp (dI_B = code + 4 units would double it), which changes the plan's dI_B rule.
+
+## Comparator offset not yet reduced
+
+Block runs over 20 seeds tried more preamp current (up to 1.5 uA), input pairs up to 24/2 and longer or wider preamp and second-stage loads. The best (2.68 mV sigma, 58.7 ns fall delay at tt) used long-L loads, which at ss_cold pushed the preamp outputs down to 0.50 V, collapsed the second stage's tail and stretched the fall delay to about 400 ns. No version met offset, delay and headroom together, so the cell stays as it was. Wider, shorter loads and a lower load Vsg are the next things to try.
