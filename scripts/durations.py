@@ -8,7 +8,6 @@ rst_n and pwm are used, as a microcontroller would see them.
 """
 
 import dataclasses
-import math
 from pathlib import Path
 
 import numpy as np
@@ -26,7 +25,6 @@ class Pulse:
     start: float         # s
     width: float         # s, signed by the window's half
     over_range: bool     # still high when its window ended
-    dc_ff: float = math.nan   # sensor dC at the pulse start, where the file has it
 
     @property
     def conversion(self):
@@ -104,8 +102,7 @@ def pulses(wave):
         end = end[0]
         over = end >= closed - 0.01 * period
         sign = -1.0 if window % 2 == 0 else 1.0
-        dc = float(np.interp(start, time, wave["v(dcf)"])) if "v(dcf)" in wave else math.nan
-        found.append(Pulse(window, start, sign * (min(end, closed) - start), over, dc))
+        found.append(Pulse(window, start, sign * (min(end, closed) - start), over))
     return found, edges
 
 
