@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed twice before design work, by reading it and working concrete cases by hand.
 The table keeps every fault that held for the plan, the fix that went into the design, and the
-test or run that covers it. Cases S1 to S4 come from the second review. The runs named in the last
-column are ``signoff sim signoff/vitra.toml BENCH --corner C`` on the schematic, 2026-12-22, unless
-a make target is named.
+test or run that covers it. Cases S1 to S4 come from the second review. The figures in the last
+column are from the schematic, from the signoff run of the CI script on 2026-12-22 unless a make
+target or a single ``signoff sim`` run is named.
 
 .. list-table::
    :header-rows: 1
@@ -22,13 +22,13 @@ a make target is named.
        200 fF and 20 us at zero.
      - I_D pushes V_d down outside the active window and during the pulse, and up after it
        (``y`` in the logic).
-     - convert at +-200 fF: 7.93 us at tt, 8.00 at ss_cold, 7.91 at ff_hot.
+     - convert at +-200 fF: 7.95 us at tt, 8.01 at ss_cold, 7.91 at ff_hot.
    * - R2
      - critical
      - dI_B steered by CK2 alone ramps upward during a pulse at POL = 1, so negative dC never
        converts.
      - dI_B is steered by the active window (``db``).
-     - convert at -200 fF (7.93 us at tt); sign.
+     - convert at -200 fF (7.94 us at tt); sign.
    * - R3
      - serious
      - With a fixed 64 nA dI_B the window-start margin is 4.2 steps and a +200 to -200 fF step
@@ -40,14 +40,15 @@ a make target is named.
      - A fixed dI_B is below I_D from code 16 up, every sample is low and the polarity toggles
        for ever.
      - dI_B tracks the code (code + 2 units).
-     - ``make records``: convert at code 31 gives 2.55 us at +-200 fF, and at code 1 with
-       +-20 fF (doc/records).
+     - ``make records``: convert at code 31 gives 2.55 us at +-200 fF, and 7.9 us at code 1
+       with +-20 fF (doc/records).
    * - R5
      - serious
      - A reset shorter than the logic can time leaves the new window 57 to 152 mV high, so the
        first pulse after a toggle is 110 to 300 fF long and the 0 fF point moves.
      - CS lasts one CLK half period and ends on the mid-window edge, about 10 mV of margin.
-     - sign at 10 fF (first pulse after a toggle 1.07 us against 0.41 us settled); linearity
+     - sign at 10 fF (first pulse after a toggle 1.07 us against 0.41 us settled, a single run
+       at tt on the first amplifier); linearity
        0 fF point; ``make records``: deadband at -3, 0 and +3 fF (-0.14, 0 and +0.14 us mean).
    * - R6
      - serious

@@ -22,23 +22,23 @@ Each excitation edge pushes 0.8 V x C into both sensing nodes. The current ampli
 
 ## Results
 
-Every figure is from the schematic (transistor level with estimated wire loads, logic in d_cosim), run with `signoff sim signoff/vitra.toml BENCH --corner C` on 2026-12-22. The whole of `signoff run` is the sign-off.
+Every figure is from the schematic (transistor level with estimated wire loads, logic in d_cosim), from the `signoff run signoff/vitra.toml` that `.ci/run` made on a clean clone of commit 0ea16c6 on 2026-12-22. It ended SIGNOFF OPEN: everything that failed is in signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
-| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.93 us | 8.00 us | 7.91 us | convert |
-| nonlinearity, 9 points | 1 %FS | 0.20 %FS | 0.06 %FS | 0.24 %FS | linearity |
+| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.95 us | 8.01 us | 7.91 us | convert |
+| nonlinearity, 9 points | 1 %FS | 0.18 %FS | 0.04 %FS | 0.23 %FS | linearity |
 | sign detection latency | 4 periods | 3.99 | 3.99 | 3.99 | sign |
-| sign change between unequal magnitudes (project row) | 4 periods | 5.49, missed | | | sign_unequal |
-| +-10 fF sign changes under mismatch (project row) | 4 periods | 3 of 5 samples lock out one polarity | | | sign_small |
-| full-scale drift, 0 to 70 C | 2 % | 0.32 % | | | drift |
-| CMFB phase margin | 50 deg | 83.7 deg | 80.5 deg | 82.6 deg | cmfb |
-| supply power | 36 uW | 11.9 uW | | | power |
+| full-scale drift, 0 to 70 C | 2 % | 0.31 % | | | drift |
+| CMFB phase margin | 50 deg | 71.6 deg | 70.0 deg | 69.4 deg | cmfb |
+| supply power | 36 uW | 12.0 uW | | | power |
 | bias start-up, 1 us and 1 ms ramps | 100 us | 0.16 us | 0.59 us | 0.03 us | startup |
-| zero-dC offset, 3 sigma | 25 fF | missed (2 samples) | | | offset |
+| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -26.9 to +30.9 fF, missed | | | offset |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (Icarus, RTL) | | | logic |
+| sign change between unequal magnitudes (project row) | 4 periods | 5.49, missed | 5.49, missed | 5.49, missed | sign_unequal |
+| +-10 fF sign changes under mismatch, 5 samples (project row) | 4 periods | 1 sample loses a polarity | | | sign_small |
 
-Resolution, the model's gain agreement and the flow are not built yet; signoff/pending lists them with every other open item. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts (7.9 us and 2.55 us, `make records`, doc/records).
+Resolution, the model's gain agreement and the flow are not built yet. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts, at 7.91 to 7.95 us and 2.54 to 2.55 us (`make records`, doc/records, tt).
 
 ## Ports
 
