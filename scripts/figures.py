@@ -90,9 +90,10 @@ def offset(wave, nominal_gain_ns=40.0):
     if len(groups) != 2 or min(groups) >= 0 or max(groups) <= 0:
         raise WaveformError(f"the offset needs one positive and one negative dC, found {sorted(groups)}")
     low, high = min(groups), max(groups)
-    errors = [float(np.mean(groups[dc])) / (nominal_gain_ns * 1e-9) - dc for dc in (high, low)]
-    slope = (np.mean(groups[high]) - np.mean(groups[low])) / (high - low)
-    intercept = low - np.mean(groups[low]) / slope if slope > 0 else math.nan
+    means = {dc: float(np.mean(widths)) for dc, widths in groups.items()}
+    errors = [means[dc] / (nominal_gain_ns * 1e-9) - dc for dc in (high, low)]
+    slope = (means[high] - means[low]) / (high - low)
+    intercept = low - means[low] / slope if slope > 0 else math.nan
     return [("offset_positive_ff", errors[0]), ("offset_negative_ff", errors[1]),
             ("intercept_ff", float(intercept)), ("offset_ff", worst(errors, 0.0))]
 
@@ -110,6 +111,14 @@ def drift(waves):
         yield ("fs_drift_pct", (max(values) - min(values)) / np.mean(values) * 100)
 
 
+def temperature(path):
+    """The Celsius temperature in a file name pwm_<celsius>.txt."""
+    try:
+        return float(path.stem.split("_", 1)[1])
+    except (IndexError, ValueError):
+        raise WaveformError(f"{path}: the name does not give a temperature as pwm_<celsius>.txt") from None
+
+
 FIGURES = {"convert": convert, "linearity": linearity, "sign": latency, "offset": offset}
 
 
@@ -123,7 +132,7 @@ def main(argv=None):
         if args.bench == "drift":
             # one file a temperature, pwm_<celsius>.txt
             paths = [Path(args.waveform)] if args.waveform else sorted(folder.glob("pwm_*.txt"))
-            figures = list(drift({float(path.stem.split("_", 1)[1]): read_waveform(path) for path in paths}))
+            figures = list(drift({temperature(path): read_waveform(path) for path in paths}))
         else:
             figures = FIGURES[args.bench](read_waveform(args.waveform or folder / "pwm.txt"))
     except WaveformError as error:

@@ -128,10 +128,10 @@ def test_latency_counts_periods_from_the_change(tmp_path):
 
 
 @pytest.mark.parametrize("widths, expected", [
-    ((1.6e-6, 2.4e-6), (-10.0, -10.0, -10.0)),    # a plain offset: both read 10 fF low
-    ((2.4e-6, 2.4e-6), (10.0, -10.0, 10.0)),      # error after the chopper, which the intercept hides
-    ((2.4e-6, 2.2e-6), (10.0, -5.0, 10.0)),       # unequal errors, positive one larger
-    ((2.2e-6, 2.4e-6), (5.0, -10.0, -10.0)),      # the same, negative one larger
+    ((1.6e-6, 2.4e-6), (-10.0, -10.0, -10.0, 10.0)),   # a plain offset: both read 10 fF low
+    ((2.4e-6, 2.4e-6), (10.0, -10.0, 10.0, 0.0)),      # error after the chopper, which the intercept hides
+    ((2.4e-6, 2.2e-6), (10.0, -5.0, 10.0, -2.17)),     # unequal errors, positive one larger
+    ((2.2e-6, 2.4e-6), (5.0, -10.0, -10.0, 2.17)),     # the same, negative one larger
 ])
 def test_offset_per_polarity(tmp_path, widths, expected):
     marks = positive(10, widths[0]) + [(w + 10, widths[1]) for w, _ in negative(10, 0)]
@@ -140,6 +140,7 @@ def test_offset_per_polarity(tmp_path, widths, expected):
     assert result["offset_positive_ff"] == pytest.approx(expected[0], abs=0.1)
     assert result["offset_negative_ff"] == pytest.approx(expected[1], abs=0.1)
     assert result["offset_ff"] == pytest.approx(expected[2], abs=0.1)
+    assert result["intercept_ff"] == pytest.approx(expected[3], abs=0.1)
 
 
 @pytest.mark.parametrize("name, words", [
@@ -170,6 +171,11 @@ def test_drift_spread_in_both_orders(tmp_path, order):
     result = list(figures.drift(waves))
     # 0.16 us spread about an 8.08 us mean
     assert values(result, "fs_drift_pct") == pytest.approx([1.98, 1.98], abs=0.02)
+
+
+def test_drift_file_without_temperature_fails_clearly(tmp_path):
+    with pytest.raises(WaveformError, match="does not give a temperature"):
+        figures.temperature(tmp_path / "pwm.txt")
 
 
 def test_drift_needs_two_temperatures(tmp_path):
