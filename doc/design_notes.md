@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first converter, with its cause and the fix that went in.
+Each entry is a failure met while building the first converter, with its cause and the fix that went in. Every figure here is from the schematic, from plain ngspice block benches or single converter runs (`signoff sim`) made outside CI on 2026-12-22 at the corner named (tt where none is), with the number of mismatch seeds where mismatch was on.
 
 ## Converter deck stalled at the first logic event
 
