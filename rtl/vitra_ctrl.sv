@@ -1,11 +1,11 @@
 // Control logic of the capacitance-to-duration converter.
 //
-// We divide CLK by two into CK2, so a conversion holds two windows of one CLK
-// period each, and the active window is the one where CK2 equals POL. At the
-// start of every active window the comparator is sampled: a high sample starts
-// the pulse, which ends at the first comparator fall, and a low sample toggles
-// POL at once (a Mealy output) and resets the integrator for one CLK half
-// period. A pulse still high when its window ends resets the integrator too.
+// CLK divided by two gives CK2, so a conversion holds a CK2-high and a CK2-low window of one
+// CLK period, and POL's active window is the one where CK2 equals POL. At every rising CLK edge
+// we read the comparator in POL's sense: a charge on the other side toggles POL at once, and a
+// pulse starts at that edge whenever the opening window is the active one of the polarity now
+// set. The pulse ends on the comparator's own edge; one still high when its window closes is
+// over-range, and the integrator is reset in the first half of the next window.
 module vitra_ctrl (
     input  logic clk,
     input  logic rst_n,
@@ -27,62 +27,82 @@ module vitra_ctrl (
   } state_t;
 
   state_t state;
-  logic   armed;
-  logic   fell;
+  logic   armed_high;
+  logic   armed_low;
+  logic   ended_high;
+  logic   ended_low;
+  logic   late;
   logic   reset_half;
 
-  logic   opening_active;
+  logic   opening;
+  logic   on_side;
+  logic   decide;
+  logic   start;
   logic   active;
 
-  // window that this rising edge opens, seen with the old polarity
-  assign opening_active = (~ck2 == pol);
-  assign active = (ck2 == pol);
-  assign pwm = armed & ~fell;
+  // decision at the rising edge, for the window that it opens
+  assign opening = ~ck2;
+  assign on_side = cmp ^ pol;
+  assign decide  = (state != START) && ((opening == pol) || !late);
+  assign start   = decide && (opening == (on_side ? pol : ~pol));
 
-  // CK2, polarity and sign detection
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       ck2        <= 1'b0;
       pol        <= 1'b0;
       state      <= START;
-      armed      <= 1'b0;
+      armed_high <= 1'b0;
+      armed_low  <= 1'b0;
       reset_half <= 1'b0;
     end else begin
-      ck2        <= ~ck2;
-      armed      <= 1'b0;
-      reset_half <= 1'b0;
+      ck2        <= opening;
+      armed_high <= start && opening;
+      armed_low  <= start && !opening;
+      // a pulse still high here is over-range
+      reset_half <= (state == START) || pwm;
 
       if (state == START) begin
-        state      <= TRY;
-        reset_half <= 1'b1;
-      end else if (opening_active) begin
-        if (cmp) begin
-          armed <= 1'b1;
+        state <= TRY;
+      end else if (decide) begin
+        if (on_side) begin
           state <= RIGHT;
         end else begin
-          pol        <= ~pol;
-          reset_half <= 1'b1;
-          if (state == TRY) state <= ZERO;
-          else state <= TRY;
+          pol <= ~pol;
+          if (state == RIGHT) state <= TRY;
+          else state <= ZERO;
         end
-      end else if (pwm) begin
-        // over-range: the pulse outlived its window
-        reset_half <= 1'b1;
       end
     end
   end
 
-  // The pulse ends on the comparator's own edge, not on CLK, because its
-  // width is the measurement.
-  always_ff @(negedge cmp or negedge armed) begin
-    if (!armed) fell <= 1'b0;
-    else fell <= 1'b1;
+  // An inactive window's start is decided only if the last pulse ended before the falling
+  // edge of its window, because otherwise no edge has arrived since it ended.
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) late <= 1'b0;
+    else late <= pwm;
   end
 
-  // outputs
-  assign chop = clk ^ pol;
-  assign cs   = ~rst_n | (state == START) | (reset_half & clk);
-  assign y    = active & ~pwm;
-  assign db   = ~active;
+  // Pulse ends on the comparator's edge, since the width is the measurement. A CK2-high window
+  // is active only at POL = 1, where the charge lies below the threshold, so its pulse ends on
+  // the rising edge, and a CK2-low window's on the falling edge.
+  always_ff @(posedge cmp or negedge armed_high) begin
+    if (!armed_high) ended_high <= 1'b0;
+    else ended_high <= 1'b1;
+  end
+
+  always_ff @(negedge cmp or negedge armed_low) begin
+    if (!armed_low) ended_low <= 1'b0;
+    else ended_low <= 1'b1;
+  end
+
+  assign pwm = (armed_high && !ended_high) || (armed_low && !ended_low);
+
+  // Steering, as for POL = 0 and then reversed by POL: both currents discharge during the
+  // pulse, and otherwise they oppose each other and swap at every CLK edge.
+  assign active = (ck2 == pol);
+  assign y      = pol ^ (!pwm && (clk == active));
+  assign db     = pol ^ (!pwm && (clk != active));
+  assign chop   = clk;
+  assign cs     = !rst_n || (state == START) || (reset_half && clk);
 
 endmodule
