@@ -4,6 +4,11 @@ vitra-duty cmfb: common-mode loop gain of the current amplifier in the converter
 * The amplifier senses its own output node, so T = -v(load side)/v(amplifier side) leaves out
 * only its output conductance (about 0.2 nS against microsiemens of loop transconductance).
 
+.include ../cells/bias_beta.spice
+.include ../cells/integ.spice
+.include ../cells/idac.spice
+.include ../cells/cmp.spice
+
 Vsupply vdd 0 {vdd}
 xbias vdd 0 ib_ca ib_cmp bias_beta
 xcamp vdd 0 inx inr ib_ca 0 amp_p amp_n camp

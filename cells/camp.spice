@@ -136,32 +136,4 @@ XMD1b md1_mid cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd
 XMD2a cmgate cmgate md2_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit, upper half of a series pair
 XMD2b md2_mid cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ load unit, lower half
 
-* wire load estimates, removed once the block is drawn
-Cw1 pbias vss 10f
-Cw2 vb vss 10f
-Cw3 vlevel vss 5f
-Cw4 vc vss 10f
-Cw5 vcbot vss 5f
-Cw6 vcmid vss 5f
-Cw7 vcend vss 5f
-Cw8 vcasp vss 5f
-Cw9 vref vss 5f
-Cw10 gx vss 15f
-Cw11 gr vss 15f
-Cw12 nx vss 5f
-Cw13 nr vss 5f
-Cw14 dx vss 5f
-Cw15 dr vss 5f
-Cw16 chopb vss 5f
-Cw17 chopt vss 10f
-Cw18 casp vss 5f
-Cw19 casn vss 5f
-Cw20 loada vss 5f
-Cw21 loadb vss 5f
-Cw22 pcasp vss 5f
-Cw23 pcasn vss 5f
-Cw24 tailp vss 5f
-Cw25 tailn vss 5f
-Cw26 cmgate vss 10f
-
 .ends camp
