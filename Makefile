@@ -1,12 +1,14 @@
 # vitra-duty build and test
 
+PYTHON_EXE ?= /opt/eda/bin/python3
+
 COSIM := build/cosim/vitra_ctrl.so
 RTL := rtl/vitra_cosim.sv rtl/vitra_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim test unit signoff logic records clean
+.PHONY: all cosim layout test unit signoff logic records crossings clean
 
-all: cosim
+all: cosim layout
 
 cosim: $(COSIM)
 
@@ -20,6 +22,9 @@ $(COSIM): $(RTL)
 	cd build/cosim/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a -pthread -lpthread -o ../vitra_ctrl.so
 	rm -f build/cosim/.so
 
+layout:
+	$(PYTHON_EXE) layout/camp.py build/layout/camp.gds
+
 test: unit signoff
 
 # self-checking bench and reset test of the control logic in Icarus
@@ -31,16 +36,34 @@ logic:
 unit:
 	python3 -m pytest -q tests
 
-signoff: $(COSIM)
+signoff: $(COSIM) layout
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# Runs too long for CI; each writes its record under doc/records, failures too.
-records: $(COSIM)
+# Runs too long for CI, each a target of its own so that make -j runs them side by side.
+# Every one writes its record under doc/records, failures too.
+RECORDS := convert_code31 convert_code1 overrange deadband samesign points clockstop idac_charge
+LISTED := overrange samesign points clockstop
+
+records: $(addprefix record-,$(RECORDS))
+
+record-convert_code31: ARGS := convert --at code=31
+record-convert_code1: ARGS := convert --at code=1 --at dcfs=20
+record-%: ARGS ?= $*
+
+record-%: $(COSIM) layout
 	mkdir -p doc/records
-	-signoff sim signoff/vitra.toml convert --corner tt --at code=31 > doc/records/convert_code31_tt.txt 2>&1
-	-signoff sim signoff/vitra.toml convert --corner tt --at code=1 --at dcfs=20 > doc/records/convert_code1_tt.txt 2>&1
-	-signoff sim signoff/vitra.toml overrange --corner tt > doc/records/overrange_tt.txt 2>&1
-	-signoff sim signoff/vitra.toml deadband --corner tt > doc/records/deadband_tt.txt 2>&1
+	-signoff sim signoff/vitra.toml $(ARGS) --corner tt -j 1 --out build/records/$* > doc/records/$*_tt.txt 2>&1
+	$(if $(filter $*,$(LISTED)),-python3 scripts/figures.py listing build/records/$*/spec/$*/tt/pwm.txt >> doc/records/$*_tt.txt 2>&1)
+
+# Each block's shortest benches and the convert bench where the specification's ranges cross
+CROSSING_BENCHES := startup cmfb input_loop chop_current idac_ratio cmp_delay convert
+CROSSING_CORNERS := ss_cold,ff_hot_low,ss_cold_low_rc,ff_hot_high_rc
+
+crossings: $(addprefix crossing-,$(CROSSING_BENCHES))
+
+crossing-%: $(COSIM) layout
+	mkdir -p doc/records
+	-signoff sim benches/crossings.toml $* --corner $(CROSSING_CORNERS) -j 2 --out build/crossings/$* > doc/records/crossings_$*.txt 2>&1
 
 clean:
 	rm -rf build

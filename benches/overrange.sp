@@ -1,15 +1,17 @@
-vitra-duty overrange: a shock to +600 fF, then -200 fF
+vitra-duty overrange: shocks to +300 fF and +600 fF, each followed by -200 fF
 
-* Over-range pulses fill their window and reset the integrator at its end. The figure is the
-* number of CLK periods from the return to -200 fF to the first negative pulse.
+* Each dC holds for 200 us. A pulse still high at its window's end is over-range, and the
+* integrator is reset in the first half of the next window.
 
 .include ../cells/vitra_duty.spice
 .include rig.inc
 
-Vdc dcf 0 pwl(0 100 200.05u 100 200.06u 600 400.05u 600 400.06u -200)
+Vdc dcf 0 pwl(
++ 0 100 200.05u 100 200.06u 300 400.05u 300 400.06u -200
++ 600.05u -200 600.06u 600 800.05u 600 800.06u -200)
 
 .save v(clk) v(rst_n) v(pwm) v(dcf)
-.tran 50n 640u
+.tran 50n 1000u
 
 .control
 set wr_singlescale

@@ -1,8 +1,8 @@
 vitra-duty sign_small: sign changes of +-10 fF, run under mismatch
 
 * The steps of sign.sp at 10 fF, each direction at the four edge phases. Under mismatch the
-* amplifier's offset current acts over the half period after CS, against a margin of about
-* 10 mV, so a toggle can be undone and one polarity locked out.
+* amplifier's chopped offset current and the comparator's offset work against a window-start
+* margin of about 1 mV.
 
 .include ../cells/vitra_duty.spice
 .include rig.inc

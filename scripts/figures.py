@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from durations import WaveformError, pulses, read_waveform, steady, worst  # noqa: E402
+from durations import WaveformError, crossings, pulses, read_waveform, steady, worst  # noqa: E402
 
 
 def by_dc(rows):
@@ -119,12 +119,35 @@ def temperature(path):
         raise WaveformError(f"{path}: the name does not give a temperature as pwm_<celsius>.txt") from None
 
 
+def listing(wave):
+    """One row a pulse, conversion by conversion, for the records (not name = number figures).
+    Each release of rst_n starts a stretch of its own, counted from its first window."""
+    time = wave["time"]
+    level = 0.5 * float(np.max(wave["v(clk)"]))
+    released = crossings(time, wave["v(rst_n)"], level, True)
+    if len(released) == 0:
+        raise WaveformError("rst_n is never released")
+    rows = []
+    for number, release in enumerate(released):
+        until = released[number + 1] - 1e-6 if number + 1 < len(released) else np.inf
+        stretch = {name: column[(time >= release - 1e-6) & (time < until)] for name, column in wave.items()}
+        found, _ = pulses(stretch)
+        rows.append(f"after the release at {release * 1e6:.2f} us")
+        rows.append("conversion  window  start_us  width_us  over_range  dc_ff")
+        dc = stretch.get("v(dcf)")
+        for pulse in found:
+            at = dc[np.searchsorted(stretch["time"], pulse.start)] if dc is not None else math.nan
+            rows.append(f"{pulse.conversion:10d}  {'high' if pulse.window % 2 == 0 else 'low':>6}  {pulse.start * 1e6:8.2f}"
+                        f"  {pulse.width * 1e6:+8.3f}  {'yes' if pulse.over_range else 'no':>10}  {at:+6.1f}")
+    return rows
+
+
 FIGURES = {"convert": convert, "linearity": linearity, "sign": latency, "offset": offset}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted([*FIGURES, "drift"]))
+    parser.add_argument("bench", choices=sorted([*FIGURES, "drift", "listing"]))
     parser.add_argument("waveform", nargs="?", help="wrdata file; default: pwm.txt in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -133,6 +156,9 @@ def main(argv=None):
             # one file a temperature, pwm_<celsius>.txt
             paths = [Path(args.waveform)] if args.waveform else sorted(folder.glob("pwm_*.txt"))
             figures = list(drift({temperature(path): read_waveform(path) for path in paths}))
+        elif args.bench == "listing":
+            print("\n".join(listing(read_waveform(args.waveform or folder / "pwm.txt"))))
+            return 0
         else:
             figures = FIGURES[args.bench](read_waveform(args.waveform or folder / "pwm.txt"))
     except WaveformError as error:

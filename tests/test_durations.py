@@ -181,3 +181,36 @@ def test_drift_file_without_temperature_fails_clearly(tmp_path):
 def test_drift_needs_two_temperatures(tmp_path):
     with pytest.raises(WaveformError, match="two temperatures"):
         list(figures.drift({27.0: full_scale_wave(tmp_path / "w.txt", 8e-6)}))
+
+
+def test_listing_gives_each_pulse_with_its_sign(tmp_path):
+    # a positive pulse of 3 us, then a negative one of 2 us and an over-range one
+    path = waveform(tmp_path / "w.txt", [(1, 3e-6), (4, 2e-6), (7, 30e-6)], [(0, 75.0), (FIRST_EDGE + 3 * PERIOD, -40.0)],
+                    windows=10)
+    rows = figures.listing(read_waveform(path))
+    assert len(rows) == 5 and rows[0].startswith("after the release at")
+    assert float(rows[0].split()[-2]) == pytest.approx(RELEASE * 1e6, abs=0.01)
+    words = [row.split() for row in rows[2:]]
+    assert [(w[0], w[1], w[4], w[5]) for w in words] == [("0", "low", "no", "+75.0"), ("2", "high", "no", "-40.0"),
+                                                          ("3", "low", "yes", "-40.0")]
+    assert [float(w[3]) for w in words] == pytest.approx([3.0, -2.0, 20.0], abs=0.03)
+
+
+def test_listing_counts_windows_again_after_each_reset(tmp_path):
+    path = waveform(tmp_path / "w.txt", [(1, 3e-6), (7, 2e-6)], [(0, 75.0)], windows=12)
+    wave = read_waveform(path)
+    # a second reset, released in the low half of CLK before window 6 opens
+    second = FIRST_EDGE + 6 * PERIOD - 5e-6
+    wave["v(rst_n)"][(wave["time"] > second - 8e-6) & (wave["time"] < second)] = 0.0
+    rows = figures.listing(wave)
+    starts = [float(row.split()[-2]) for row in rows if row.startswith("after")]
+    assert starts == pytest.approx([RELEASE * 1e6, second * 1e6], abs=0.01)
+    # window 7 of the whole file is window 1 after the second release, a CK2-low one
+    last = rows[-1].split()
+    assert (last[0], last[1]) == ("0", "low") and float(last[3]) == pytest.approx(2.0, abs=0.03)
+
+
+def test_listing_command_fails_on_garbled_input():
+    done = subprocess.run([sys.executable, str(ROOT / "scripts" / "figures.py"), "listing", str(CASES / "garbled.txt")],
+                          capture_output=True, text=True)
+    assert done.returncode == 1 and "not a row of numbers" in done.stderr and "conversion" not in done.stdout
