@@ -160,11 +160,11 @@ class Group:
         return max(self.row_width(members) for members in self.rows) + 2 * (BAR + 0.5)
 
 
-def row(*parts):
+def row(*parts, bottom=(), top=()):
     units = []
     for part in parts:
         units += part
-    return {"units": units}
+    return {"units": units, "bottom": list(bottom), "top": list(top)}
 
 
 def lvt(units):
@@ -201,16 +201,24 @@ def draw_group(group, x0, y0, width):
             box(LVTN, left - 0.3, bottom - 0.3, right + 0.3, top_y + 0.3)
 
         # channel
-        nets = []
+        nets = list(r["bottom"])
         for net, _, _ in terminals:
-            if net not in nets:
+            if net not in nets and net not in r["top"]:
                 nets.append(net)
+        nets += r["top"]
         track_y = {net: top_y + HEAD + 0.8 + k * TRACK_PITCH for k, net in enumerate(nets)}
+
+        # The two nets of a pair get stubs of one height and tracks of one length, so the
+        # chop gate stubs beside and across them couple to both alike.
+        def partner(net):
+            return PARTNER[net] if PARTNER.get(net) in track_y else net
+
         for net, tx, ty in terminals:
-            box(MET1, tx - 0.145, ty, tx + 0.145, track_y[net])
+            stub_top = max(track_y[net], track_y[partner(net)])
+            box(MET1, tx - 0.145, ty, tx + 0.145, stub_top)
             via1(tx, track_y[net])
         for net in nets:
-            places = [tx for n, tx, _ in terminals if n == net]
+            places = [tx for n, tx, _ in terminals if n in (net, partner(net))]
             tracks.append((net, track_y[net], min(places), max(places)))
         y = track_y[nets[-1]] + 0.16 + 0.5
         bars.append(y)
@@ -248,6 +256,18 @@ def draw_group(group, x0, y0, width):
 
 
 # camp devices
+PAIRS = [("inx", "inr"), ("gx", "gr"), ("nx", "nr"), ("dx", "dr"), ("tailp", "tailn"),
+         ("casp", "casn"), ("outp", "outn"), ("pcasp", "pcasn"), ("loada", "loadb")]
+PARTNER = {}
+for first, second in PAIRS:
+    PARTNER[first], PARTNER[second] = second, first
+
+# In the switch rows the chop lines take the top of the channel, above a rail track that
+# runs past their ends, so no track beside them carries a node ahead of SA1. The switched
+# nets take the bottom in mirrored order (casp dx dr casn), which keeps their stubs beside
+# the chop gate stubs short.
+CHOP_LINES = ["chop", "chopb", "chopt"]
+
 nmos_short = row([
     dummy("vss", INPUT_W, INPUT_L),
     single("XMX5", "gx", "vb", "inx", INPUT_W, INPUT_L),
@@ -277,7 +297,7 @@ nmos_short = row([
     single("XMP4", "cmgate", "vref", "tailn", PAIR_W, PAIR_L),
     single("XMP3", "vdd", "outn", "tailn", PAIR_W, PAIR_L),
     dummy("vss", PAIR_W, PAIR_L),
-]))
+]), bottom=["casp", "dx", "dr", "casn"], top=["vss"] + CHOP_LINES)
 
 nmos_bias = row([
     dummy("vss", BIAS_W, BIAS_L),
@@ -332,7 +352,7 @@ pmos_short = row([
     dummy("vdd", PCASCODE_W, PCASCODE_L),
     single("XMB14", "vcasp", "vcasp", "vdd", PCASBIAS_W, PCASBIAS_L),
     single("XMV1", "vref", "vref", "vdd", VREF_W, VREF_L),
-]))
+]), bottom=["pcasp", "loada", "loadb", "pcasn"], top=["vdd"] + CHOP_LINES)
 
 # sources: gx and gr units interleaved about the pbias diode
 pmos_sources = row([dummy("vdd", SOURCE_W, SOURCE_L)] + [
@@ -363,16 +383,20 @@ nmos = Group("n", "vss", [nmos_short, nmos_bias] + mirror_rows)
 pmos = Group("p", "vdd", [pmos_short, pmos_sources, pmos_loads])
 
 # bus columns: vss next to the capacitor plates, vdd between their top plates, and the
-# chopper nets kept away from the input and output nodes
-NETS = ["vss", "gx", "vdd", "gr", "ibias", "pbias", "vb", "vlevel", "vc", "vcbot", "vcasp",
+# chop lines between two vss shields, left of every node that they could couple into
+NETS = ["vss", "gx", "vdd", "gr", "shield", "chop", "chopb", "chopt", "shield",
+        "ibias", "pbias", "vb", "vlevel", "vc", "vcbot", "vcasp",
         "inx", "nx", "dx", "tailp", "cmgate", "tailn", "dr", "nr", "inr", "vref",
-        "outp", "loada", "pcasp", "casp", "chop", "chopb", "chopt", "casn", "pcasn", "loadb",
-        "outn"]
+        "outp", "loada", "pcasp", "casp", "casn", "pcasn", "loadb", "outn"]
 CAP_X = 0.0
 CAP_PITCH = CAP_L + 4.0
 BUS_X = CAP_X + max(CAP_W + 0.28, vref_well.width() + 0.3) + 3.0
+shields = []
 for k, net in enumerate(NETS):
-    bus[net] = BUS_X + k * BUS_PITCH
+    if net == "shield":
+        shields.append(BUS_X + k * BUS_PITCH)
+    else:
+        bus[net] = BUS_X + k * BUS_PITCH
 GROUP_X = BUS_X + len(NETS) * BUS_PITCH + 1.5
 
 width = max(nmos.width(), pmos.width())
@@ -411,6 +435,16 @@ for net, ty, left, right in tracks:
     span[net] = (min(low, ty), max(high, ty))
 for net, (low, high) in span.items():
     box(MET3, bus[net] - 0.2, low - 0.3, bus[net] + 0.2, high + 0.3)
+
+# chop shields, tied to every vss track that crosses them
+low = min(span[net][0] for net in CHOP_LINES) - TRACK_PITCH
+high = max(span[net][1] for net in CHOP_LINES) + TRACK_PITCH
+for shield_x in shields:
+    box(MET3, shield_x - 0.2, low - 0.3, shield_x + 0.2, high + 0.3)
+    for net, ty, _, _ in tracks:
+        if net == "vss" and low <= ty <= high:
+            via2(shield_x, ty)
+
 for net in PORTS:
     top.shapes(layout.layer(*MET3_LABEL)).insert(db.DText(net, db.DTrans(bus[net], span[net][0])))
 
