@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reading it and working concrete cases by hand.
-The table keeps every fault that held for the plan, the fix that went into the design, and the
-test or run that covers it. Cases S1 to S4 come from the second review. The figures in the last
-column are from the schematic, from the signoff run of the CI script on 2026-12-22 unless a make
-target or a single ``signoff sim`` run is named.
+The plan was reviewed twice before design work, by reading it and working concrete cases by hand,
+and once more when the sign detection was rewritten. The tables keep every fault that held, the fix
+that went into the design, and the test or run that covers it. Cases S1 to S4 come from the second
+review. In the first table the figures are from the schematic of the first converter, from the
+signoff run of the CI script on 2026-12-22, unless a make target or a single ``signoff sim`` run is
+named. The second table names its runs.
 
 .. list-table::
    :header-rows: 1
@@ -72,17 +73,14 @@ target or a single ``signoff sim`` run is named.
      - serious
      - A change from +200 to -10 fF just after the mid edge of the inactive window keeps forming
        wrong pulses from the old charge, and the first correct pulse comes 5.5 periods later.
-     - None yet. The decision still depends on the charge left by the old dC.
-     - sign_unequal, its own row: 5.49 periods at tt, pending.
+     - Closed by the sign-detection change (R9 below).
+     - sign_unequal, its own row at every corner.
    * - S2
      - serious
      - After a toggle the amplifier's offset current over the half period after CS can use up
        the 10 mV margin at 10 fF and lock out one polarity.
-     - The amplifier's mirrors, sources and loads were enlarged, which cut its chopped DC
-       current from 6.3 to 2.3 nA sigma. The comparator's 6.7 mV sigma offset is still open.
-     - sign_small_mismatch, its own row of five samples: one polarity never forms a pulse in
-       three samples with the first amplifier and in one after its mirrors were enlarged;
-       pending, with the comparator's offset.
+     - Closed by the sign-detection change (R10 below): no toggle resets the integrator.
+     - sign_small_mismatch, its own row of five samples.
    * - S3
      - serious
      - An error current that enters after the chopper lengthens both polarities' pulses alike,
@@ -98,3 +96,103 @@ target or a single ``signoff sim`` run is named.
      - CK2 goes high at the first CLK rising edge after rst_n is released (README, Ports). The
        benches decode the sign from clk, rst_n and pwm alone.
      - scripts/durations.py and its tests; every converter bench.
+
+Sign-detection change
+---------------------
+
+The first converter met the sign row at 3.99 CLK periods with no margin and missed three of the
+project's own rows, because the margin after a toggle rested on an integrator reset and a 10 us
+ramp. The rules were rewritten and reviewed in three drafts against a behavioural walk (ideal
+switches, a 1.16 us charge transfer, comparator delay and offset, array mismatch and the
+amplifier's chopped DC current). The figures here are from single ``signoff sim`` runs at tt on
+2026-12-23 with the drawn amplifier extracted, and the row names are those of
+``signoff/vitra.toml``, which CI judges at every corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 30 22
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - R9
+     - serious
+     - +200 to -10 fF just after the mid edge of the inactive window: first correct pulse after
+       5.49 periods, because the sample remembers the old dC and a toggle waits a conversion.
+     - A decision at every window start, no reset at a toggle, and steering that cancels by
+       timing.
+     - sign_unequal (2.49 periods worst of eight changes) and sign_detection (2.49 periods).
+   * - R10
+     - serious
+     - The reset after a toggle leaves 10 to 15 mV, which the comparator's offset and the
+       amplifier's chopped current take, and one polarity is lost.
+     - No toggle resets the integrator, so the comparator's offset only shifts the level at
+       which V_d balances.
+     - sign_small_mismatch (5 samples, 2.49 periods worst); offset (30 samples).
+   * - R11
+     - critical
+     - With dI_B = I_D + 8 nA steered by the window, the ramp after a pulse leaves V_d low at
+       the inactive window's start below 143 fF, and POL toggles at every window start.
+     - I_D and dI_B swap at every CLK edge outside the pulse.
+     - Logic bench (steering table at every step, swaps counted); linearity and sign at every
+       corner.
+   * - R12
+     - critical
+     - E lagging CLK by 2.5 us lets a short pulse miss its window's first edge, so single
+       conversions alternate by up to 21 fF from 66 to 92 fF.
+     - E changes 50 to 200 ns after each CLK edge.
+     - ``make records``: points (70 and 100 fF, conversion by conversion); convert.
+   * - R13
+     - serious
+     - One edge (1 mV at 10 fF) against the comparator delay's overshoot, with the array term
+       holding the old polarity when dI_B exceeds I_D.
+     - dI_B drawn 10% weaker; block rows for the amplifier's chopped current, the arrays' ratio
+       and the comparator's delay.
+     - idac_ratio (10 samples, 0.865 to 0.916 over 30 seeds at tt), chop_current, cmp_delay;
+       sign_unequal; sign_small_mismatch.
+   * - R14
+     - medium
+     - A pulse past its window's second edge leaves no edge before the inactive window's
+       sample, and the overshoot alone toggles POL.
+     - The inactive window's start is decided only after a pulse that ended before that edge;
+       over-range resets the integrator in the next half period.
+     - Logic bench (undecided starts counted); ``make records``: overrange from +300 and +600 fF
+       back to -200 fF.
+   * - R15
+     - medium
+     - The first conversion after a reset or over-range and the first pulse of a new sign carry
+       the charge of fewer or more edges, with no flag.
+     - The rule for single readings (README, Ports).
+     - ``make records``: convert, overrange, clockstop; sign.
+   * - R16
+     - medium
+     - A stopped clock lets the amplifier's chopped current and the arrays' difference wind V_d,
+       and the first pulses after a restart have either sign.
+     - rst_n must be asserted after any stop of CLK.
+     - ``make records``: clockstop, 1 ms in each half-window state, then reset.
+   * - R17
+     - serious
+     - +200 to +10 fF: the memory of the last full-scale pulse outweighs the first 1 mV edge and
+       one short pulse of the other sign goes out.
+     - None in the circuit: the amplifier's term would need ten times less chopped current than
+       matching gives. The pulse is charge that the sensor delivered, and the rule for single
+       readings skips it.
+     - ``make records``: samesign (+200 to +10, +200 to +50 and -200 to -10 fF); sign shows
+       -0.19 us after +200 to +10 fF at tt.
+   * - R18
+     - serious
+     - A pulse over 10 us takes its window's second edge, so the next pulse is about one edge
+       short, and every other conversion is over-range from about 390 fF.
+     - The rule for single readings skips the pulse after a pulse over 10 us.
+     - sign at +-200 fF; ``make records``: overrange.
+   * - R19
+     - medium
+     - dI_B at 0.97 of I_D with 5 nA of chopped amplifier current takes +200 to -10 fF to 3.98
+       periods.
+     - dI_B is held to 0.85 to 0.95 of I_D.
+     - idac_ratio; sign_unequal.
+
+Below about 5 fF the polarity may alternate, with a short pulse of the other sign, but the charge
+is kept and the mean signed width follows dC. ``make records``: deadband at 0, +-2 and +-5 fF.

@@ -18,7 +18,9 @@ vitra-duty is a capacitance-to-duration interface for a differential MEMS sensor
  bias_beta ---------------------------------------------+
 ```
 
-Each excitation edge pushes 0.8 V x C into both sensing nodes. The current amplifier (camp) holds them at about 0.46 V and passes half of each side's charge to the integrator through the chopper SA1, which is driven by CLK xor POL, so every edge adds 0.1 mV per fF to V_d once the polarity is right. The DAC discharges the integrator during the pulse, and charge balance gives tau = 2 dC V_E / I_D, 8 us at 200 fF and code 10 (40 ns/fF). The gain depends only on V_E, the mirror ratio and I_D against IREF.
+Each excitation edge pushes 0.8 V x C into both sensing nodes. The current amplifier (camp) holds them at about 0.46 V and passes half of each side's charge to the integrator through the chopper SA1, which is driven by CLK, so every edge adds 0.1 mV per fF to V_d with the sign of dC. Outside the pulse the DAC's two currents, I_D and dI_B (0.9 of I_D), oppose each other and swap at every CLK edge, and during the pulse both discharge the integrator. Charge balance gives tau = 2 dC V_E / I_D, 8 us at 200 fF and code 10 (40 ns/fF). The gain depends only on V_E, the mirror ratio and I_D against IREF.
+
+The logic reads the comparator at every rising CLK edge, in the sense of the polarity POL. A charge on the other side toggles POL at once, and the pulse starts at that same edge if the window that opens is the active one of the new polarity. A change of sign between 10 and 200 fF shows on the pin within 2.5 CLK periods. Nothing resets the integrator in normal operation, so the charge carries across a change of sign and the sum of the signed pulses stays exact.
 
 ## Results
 
@@ -52,7 +54,16 @@ Resolution, the model's gain agreement and the flow are not built yet. At codes 
 | b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 nominal |
 | pwm | output | the pulse, 10 pF load |
 
-CK2 goes high at the first CLK rising edge after rst_n is released, so the first whole CLK period after release is a CK2-high window, and windows alternate from there. A pulse in a CK2-low window means dC > 0, a pulse in a CK2-high window dC < 0. A pulse that fills its whole window marks over-range. The excitation E must change 50 to 200 ns after each CLK edge (high while CLK is high) so that the chopper has switched before the charge arrives.
+CK2 goes high at the first CLK rising edge after rst_n is released, so the first whole CLK period after release is a CK2-high window, and windows alternate from there. A pulse in a CK2-low window means dC > 0, a pulse in a CK2-high window dC < 0. A pulse that fills its whole window marks over-range, and the integrator is then reset in the first half of the next window. The excitation E must change 50 to 200 ns after each CLK edge (high while CLK is high) so that the chopper has switched before the charge arrives. rst_n must be asserted after any stop of CLK, because a stopped clock freezes the steering and the integrator winds away.
+
+Every pulse removes charge that the sensor delivered, but a single pulse carries the edges since the last one, so some pulses do not give the magnitude. Read the magnitude from the second pulse after each of these:
+
+- a pulse longer than 10 us (it took its window's second edge, so the next one is about one edge short),
+- the first pulse of a new sign (it can carry up to six edges, 1.5 times full scale),
+- a step of dC larger than about 100 fF (the memory of the last long pulse can send one short pulse of the other sign, up to about 1 us),
+- reset or over-range (the integrator was cleared).
+
+Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs. The mean signed width still follows dC through zero, with no dead band.
 
 ## Building and testing
 

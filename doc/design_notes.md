@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while building the first converter, with its cause and the fix that went in. Every figure here is from the schematic, from plain ngspice block benches or single converter runs (`signoff sim`) made outside CI on 2026-12-22 at the corner named (tt where none is), with the number of mismatch seeds where mismatch was on.
+Each entry is a failure met while building the converter, with its cause and the fix that went in. Every figure here is from plain ngspice block benches or single converter runs (`signoff sim`) made outside CI, on 2026-12-22 for the first converter and on 2026-12-23 for the sign-detection change and the drawn amplifier, at the corner named (tt where none is), with the number of mismatch seeds where mismatch was on. Figures are from the schematic unless they say extracted.
 
 ## Converter deck stalled at the first logic event
 
@@ -43,3 +43,17 @@ The amplifier's gx/gr mirror units are now series pairs of w=2 l=20, the current
 ## Comparator offset not yet reduced
 
 Block runs over 20 seeds tried more preamp current (up to 1.5 uA), input pairs up to 24/2 and longer or wider preamp and second-stage loads. The best (2.68 mV sigma, 58.7 ns fall delay at tt) used long-L loads, which at ss_cold pushed the preamp outputs down to 0.50 V, collapsed the second stage's tail and stretched the fall delay to about 400 ns. No version met offset, delay and headroom together, so the cell stays as it was. Wider, shorter loads and a lower load Vsg are the next things to try.
+
+## Sign-detection change
+
+### Logic bench read a pulse's sign before it was set
+
+The first run of the new self-checking bench reported 4.49 CLK periods for a change from +10 to -10 fF at one edge phase, against 2.5 in the plan's walk. An edge-by-edge trace showed the logic right: the first negative pulse started 2.49 periods after the change. The bench's wait loop and the block that records each pulse's sign both ran on the falling edge of PWM, and the loop read the old sign, so it skipped the first pulse of the new sign. The loop now reads CK2 at that edge, as a reader of the pin would.
+
+### dI_B ratio spread too wide
+
+The first dI_B array of code units (w=0.5 l=11.2 against the l=10 units of I_D) gave 0.894 of I_D at tt, but with 2.2% sigma over 30 seeds two samples fell below 0.85. The ratio depends only on the units' matching, so every unit now has four times the area at the same W/L. A narrower dI_B unit (w=0.9 l=20 against w=1 l=20) gave 0.972 instead of 0.9, because the kit's narrow-width effect raises the narrow device's current, so the arrays differ in length instead: w=1 l=18 for the reference and I_D, w=1 l=20 for dI_B. That gives 0.900 at tt and 1.17% sigma, 0.865 to 0.916 over 30 seeds.
+
+### Steering charge of the DAC (idac-tail-charge)
+
+The first converter carried 0.3 V between the integrator nodes at some steering edges, so the charge on the DAC's bus and tails was a listed risk. With the new steering the arrays swap at every CLK edge, but V_d at those edges is a few millivolts. benches/idac_charge.sp runs the DAC through the steering of a settled conversion with a 2 us pulse into nodes held at vdd/2 +- V_d/2 and compares the charge with -2 I_D tau. At tt it leaves 0.12 fF of dC equivalent at V_d = 0, -1.05 fF at +20 mV and +1.30 fF at -20 mV, so about -0.06 fF per mV of V_d at the swaps. In a settled conversion at 50 fF V_d stays under about 15 mV at the swaps, so the steering charge is at most about 1 fF of the offset row's 25 fF, under the third that would call for a fix. No change was made.
