@@ -57,3 +57,7 @@ The first dI_B array of code units (w=0.5 l=11.2 against the l=10 units of I_D) 
 ### Steering charge of the DAC (idac-tail-charge)
 
 The first converter carried 0.3 V between the integrator nodes at some steering edges, so the charge on the DAC's bus and tails was a listed risk. With the new steering the arrays swap at every CLK edge, but V_d at those edges is a few millivolts. benches/idac_charge.sp runs the DAC through the steering of a settled conversion with a 2 us pulse into nodes held at vdd/2 +- V_d/2 and compares the charge with -2 I_D tau. At tt it leaves 0.12 fF of dC equivalent at V_d = 0, -1.05 fF at +20 mV and +1.30 fF at -20 mV, so about -0.06 fF per mV of V_d at the swaps. In a settled conversion at 50 fF V_d stays under about 15 mV at the swaps, so the steering charge is at most about 1 fF of the offset row's 25 fF, under the third that would call for a fix. No change was made.
+
+### Drawn amplifier added 4.8 fF of offset
+
+The first extracted camp gave the converter -5.26 and -4.21 fF of offset at tt, nominal, against -0.30 and +0.09 fF for the schematic. The chop lines coupled unequally into the nodes ahead of the chopper (dx-chopt 2.76 fF against dr-chopt 1.22 fF, loada-chopt 1.28 fF against loadb-chopt 0.53 fF). A charge coupled there at a chop edge leaves through whichever output the switch connects after that edge, so the chopper rectifies it into a charge of one sign every CLK period, as a signal would be. The chop lines now run at the top of the switch rows with a supply track beside them, the chop columns have vss shields on both sides, and each pair of nets before the chopper has equal stubs and tracks. Every pair now sees the same coupling to each chop line within 0.05 fF, and the offset is +0.004 and +0.15 fF (extracted, tt, nominal).
