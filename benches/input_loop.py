@@ -13,8 +13,14 @@ SIDES = ("gx", "gr")
 def split_gate_lines(netlist):
     """Copy subcircuit camp as camp_loop, with the gates on gx and gr moved to gx_gate and gr_gate."""
     lines = netlist.splitlines()
-    start = next(i for i, line in enumerate(lines) if re.match(r"\.subckt\s+camp\s", line, re.I))
-    end = next(i for i in range(start, len(lines)) if re.match(r"\.ends", lines[i], re.I))
+    starts = [i for i, line in enumerate(lines) if re.match(r"\.subckt\s+camp\s", line, re.I)]
+    if not starts:
+        raise SystemExit("the netlist has no subcircuit camp")
+    start = starts[0]
+    ends = [i for i in range(start, len(lines)) if re.match(r"\.ends", lines[i], re.I)]
+    if not ends:
+        raise SystemExit("subcircuit camp has no .ends")
+    end = ends[0]
     body = lines[start:end + 1]
 
     header = body[0].split()
