@@ -42,7 +42,7 @@ signoff: $(COSIM) layout
 # Runs too long for CI, each a target of its own so that make -j runs them side by side.
 # Every one writes its record under doc/records, failures too.
 RECORDS := convert_code31 convert_code1 overrange deadband samesign points clockstop idac_charge
-LISTED := overrange samesign points clockstop
+LISTED := overrange deadband samesign points clockstop
 
 records: $(addprefix record-,$(RECORDS))
 
@@ -53,6 +53,7 @@ record-%: ARGS ?= $*
 record-%: $(COSIM) layout
 	mkdir -p doc/records
 	-signoff sim signoff/vitra.toml $(ARGS) --corner tt -j 1 --out build/records/$* > doc/records/$*_tt.txt 2>&1
+	for log in build/records/$*/spec/*/tt/post.log; do if [ -f $$log ]; then cat $$log; fi; done >> doc/records/$*_tt.txt
 	$(if $(filter $*,$(LISTED)),-python3 scripts/figures.py listing build/records/$*/spec/$*/tt/pwm.txt >> doc/records/$*_tt.txt 2>&1)
 
 # Each block's shortest benches and the convert bench where the specification's ranges cross

@@ -29,11 +29,16 @@ Cflag_slow flag_slow 0 20f
 
 .control
 run
-* within 5% of the final bias current, counted from the end of each ramp
+* within 5% of the larger final current, counted from the end of each ramp
+* A ramp that ends in a second, lower operating point never reaches it, and its measure fails.
 meas tran final_fast find i(Vprobe_fast) at=1.3m
 meas tran final_slow find i(Vprobe_slow) at=1.3m
-meas tran reach_fast when i(Vprobe_fast)=$&final_fast*0.95 cross=last
-meas tran reach_slow when i(Vprobe_slow)=$&final_slow*0.95 cross=last
+let final = final_fast
+if final_slow > final_fast
+  let final = final_slow
+end
+meas tran reach_fast when i(Vprobe_fast)=$&final*0.95 cross=last
+meas tran reach_slow when i(Vprobe_slow)=$&final*0.95 cross=last
 let fast = (reach_fast - 1u) * 1e6
 let slow = (reach_slow - 1m) * 1e6
 * a bias already settled when its ramp ends counts as 0

@@ -194,5 +194,19 @@ amplifier's chopped DC current). The figures here are from single ``signoff sim`
      - dI_B is held to 0.85 to 0.95 of I_D.
      - idac_ratio; sign_unequal.
 
+   * - R20
+     - serious
+     - Found in the runs, not in the walk: the differential charge of an edge reaches the
+       integrator 1 to 2.5 us after the edge, because the amplifier is class A and must first
+       move its gate line gx (about 7 pF) with 0.5 uA and its output sinks at 250 nA. A pulse of
+       1 to 2.5 us (about 25 to 60 fF) ends partway through the arrival of its own window's edge
+       and the rest goes to the next conversion, so single conversions ring with a pole near
+       -0.5. At 50 fF after a step from 200 fF the pulses are 1.09, 2.52, 1.74, 2.14, 1.89 and
+       2.02 us against 2.0 us. Means and sums are exact.
+     - None yet. A faster transfer needs either more class-A bias, which raises the chopped
+       current of R13, or a path that carries edge charge without bias (class AB at gx, or a
+       common-mode charge cancel on inx and inr). Listed as open.
+     - offset (listing of the +-50 fF conversions); ``make records``: samesign, points.
+
 Below about 5 fF the polarity may alternate, with a short pulse of the other sign, but the charge
 is kept and the mean signed width follows dC. ``make records``: deadband at 0, +-2 and +-5 fF.

@@ -56,14 +56,17 @@ Resolution, the model's gain agreement and the flow are not built yet. At codes 
 
 CK2 goes high at the first CLK rising edge after rst_n is released, so the first whole CLK period after release is a CK2-high window, and windows alternate from there. A pulse in a CK2-low window means dC > 0, a pulse in a CK2-high window dC < 0. A pulse that fills its whole window marks over-range, and the integrator is then reset in the first half of the next window. The excitation E must change 50 to 200 ns after each CLK edge (high while CLK is high) so that the chopper has switched before the charge arrives. rst_n must be asserted after any stop of CLK, because a stopped clock freezes the steering and the integrator winds away.
 
-Every pulse removes charge that the sensor delivered, but a single pulse carries the edges since the last one, so some pulses do not give the magnitude. Read the magnitude from the second pulse after each of these:
+Every pulse removes charge that the sensor delivered, so the sum of the signed pulses is exact, but a single pulse carries the edges since the last one and some pulses do not give the magnitude. Read the magnitude from the third pulse after any of the events below. The second is within about 3% at full scale, and the records in doc/records (`make records`, tt) show each case conversion by conversion.
 
-- a pulse longer than 10 us (it took its window's second edge, so the next one is about one edge short),
-- the first pulse of a new sign (it can carry up to six edges, 1.5 times full scale),
-- a step of dC larger than about 100 fF (the memory of the last long pulse can send one short pulse of the other sign, up to about 1 us),
-- reset or over-range (the integrator was cleared).
+| event | first pulses after it | record |
+|---|---|---|
+| reset | 4.70, 8.12, 7.94 us at +200 fF | clockstop |
+| over-range, then -200 fF | +13.01 (old sign), -10.94, -7.75, -7.96 us | overrange |
+| new sign, +10 to -200 fF | first pulse up to 1.5 times full scale, then one edge short if it passed 10 us | sign, overrange |
+| step of more than about 100 fF toward a small value | +200 to +10 fF: -0.34 (other sign), +0.30, +0.41 us | samesign |
+| a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs. The mean signed width still follows dC through zero, with no dead band.
+Between about 25 and 60 fF the edge charge arrives while the pulse is still running, and single conversions ring after a change for about five conversions (+200 to +50 fF: 1.18, 2.51, 1.77, 2.10, 1.61 us against 2.0 us, samesign record). This is an open item of the current amplifier. Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.075, +0.004 and +0.082 us at -2, 0 and +2 fF, deadband record).
 
 ## Building and testing
 
@@ -72,7 +75,7 @@ make
 make test
 ```
 
-`make` builds the control logic into the d_cosim library (Verilator through ngspice's vlnggen). `make test` runs the unit tests of the measurement scripts and then `signoff run` on every configuration in signoff/. The project needs the `signoff` command, which is installed on the development machines. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `make records` runs the long records kept in doc/records. The CI script `.ci/run` installs what the build uses (make, g++, and numpy, scipy and pytest from PyPI) and runs both commands.
+`make` builds the control logic into the d_cosim library (Verilator through ngspice's vlnggen). `make test` runs the unit tests of the measurement scripts and then `signoff run` on every configuration in signoff/. The project needs the `signoff` command, which is installed on the development machines. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `make records` runs the long records kept in doc/records. The CI script `.ci/run` installs what the build uses (make, g++ and Icarus Verilog from the distribution, numpy and pytest from PyPI) and runs both commands.
 
 ## Layout of the repository
 

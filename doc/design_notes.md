@@ -61,3 +61,28 @@ The first converter carried 0.3 V between the integrator nodes at some steering 
 ### Drawn amplifier added 4.8 fF of offset
 
 The first extracted camp gave the converter -5.26 and -4.21 fF of offset at tt, nominal, against -0.30 and +0.09 fF for the schematic. The chop lines coupled unequally into the nodes ahead of the chopper (dx-chopt 2.76 fF against dr-chopt 1.22 fF, loada-chopt 1.28 fF against loadb-chopt 0.53 fF). A charge coupled there at a chop edge leaves through whichever output the switch connects after that edge, so the chopper rectifies it into a charge of one sign every CLK period, as a signal would be. The chop lines now run at the top of the switch rows with a supply track beside them, the chop columns have vss shields on both sides, and each pair of nets before the chopper has equal stubs and tracks. Every pair now sees the same coupling to each chop line within 0.05 fF, and the offset is +0.004 and +0.15 fF (extracted, tt, nominal).
+
+### Single conversions ring between about 25 and 60 fF
+
+Single conversions at +50 fF came out 1.09, 2.52, 1.74, 2.14, 1.89, 2.02 and 1.95 us after the first window (offset bench, extracted, tt, nominal), a ringing with a pole near -0.5, where the plan expects a memory pole between +0.05 and -0.15. V_d in an inactive half period of a 50 fF run shows why: the 5 mV of an edge arrives nothing for about 1 us, then ramps and is complete about 2.5 us after the edge, for both edges. The amplifier is class A. On a rising edge its gate line gx (about 5.4 pF of mirror gates, 1.5 pF of MIM and 0.3 pF of wiring) is raised by the 0.5 uA of its sources before the mirror takes the charge, and on a falling edge the output sinks can only fall from 250 nA to zero. A pulse shorter than the arrival ends before its own window's edge has arrived, and the rest goes to the next conversion. Where the pulse ends inside the ramp, a short pulse leaves more for the next one, which is the ringing. At 10 fF the pulse ends before any of the edge arrives, every time, so nothing rings; at 100 fF and above the pulse outlasts the ramp.
+
+The sum of the pulses is exact, so the linearity, offset and sign rows hold. It is left open, because both fixes reach beyond sizing. More bias in the input branch speeds the transfer but raises the chopped DC current in proportion, and that row already misses. A path that carries the edge charge with no bias current (class AB at gx, or capacitors from an inverted clock that cancel most of the 0.8 pC of common-mode charge on inx and inr) is the better fix and needs a new block design and layout.
+
+### Chopped DC current of the amplifier over its row
+
+The row asks for the amplifier's chopped DC differential current within +-5 nA at mean +- 3 sigma over 10 samples at tt. The extracted camp gives 2.09 nA sigma, -6.93 to +5.60 nA (benches/chop_current.sp). Attempts so far, each run as a 10-seed block bench:
+
+1. First converter: gx/gr mirror units, sources, loads and CMFB diode enlarged to series pairs of long devices (recorded in the first converter's notes above).
+2. Every unit enlarged within the present device list (sources 6/20, mirror, sinks and tails 3/20, loads 3/20) with the bias lowered to 0.72 of its value: 2.12 nA sigma over the same seeds on the schematic (-6.73 to +5.96 nA), with the CMFB margin down from 72 to 63 degrees and the falling-edge transfer near its 0.1% budget at ss_cold. Mismatch switched on one group at a time showed sources, loads, sinks and mirror sharing D (0.97, 0.86, 0.89 and 0.63 nA of the resized cell's 1.70 nA). Not taken, because it slows the edge transfer above.
+
+D falls mainly with bias current, and the falling edge sets how low the bias can go. The next attempt is the class-AB charge path at gx, which lets the bias drop by about half, with stacked sources and loads (about 0.9 nA sigma by calculation, not yet run).
+
+### Comparator slower than 60 ns on a ramp
+
+The new cmp_delay row (benches/cmp_delay.sp) missed at its first run: 56.9 ns rising and 60.5 ns falling at tt, 68.3 and 72.3 ns at ss_cold, against 60 ns at every corner. On a slow ramp the comparator stays linear until it trips, so its delay is the sum of its stages' time constants. Probing each stage against its static value at the trip point gave about 9 ns for the preamp, 6 ns for the second stage, 42 ns for the gain stage and 10 ns for the inverters at tt. The gain node's time constant is its capacitance times the stage's output resistance.
+
+Doubling the gain stage's current (1 uA) and taking the second stage to 750 nA gave 41.7 ns at tt and 52.4 ns at ss_cold, but 71.2 ns at ss_cold_low_rc in `make crossings`, and it raised the comparator's current by about 1.7 uA, because the gain stage's fold and output branches follow its tail. Shortening the gain stage's mirrors and sinks to L = 0.15 lowers the gain node's resistance with no current, and the gain stage went back to 500 nA. The second stage stays at 750 nA. The delay is now 25.4 ns at tt and 41.1 ns at ss_cold, at 2.93 uA for the comparator at tt (cmp_delay, `signoff sim` at tt, and `make crossings`). The systematic offset went from 0.1 to 0.55 mV, and a scratch run of the same deck with a +-30 mV sweep over 20 mismatch seeds gave 6.5 mV sigma, as before.
+
+### Bias stuck at half current after a slow ramp at a crossing corner
+
+At ss, 1.62 V, 0 C with low resistors and capacitors (ss_cold_low_rc, `make crossings`), the bias after the 1 ms supply ramp settled at 124 nA, against 271 nA after the 1 us ramp. The start-up device XMS1 was still on and held gp at n1. At that corner n1 sits near 0.52 V, where the standard-Vt release device XMS2 sinks less than the three-device pull-up sources, so kick stayed high and the cell found a second operating point. The bench missed it, because it judged each ramp against its own final current. XMS2 is now an nfet_01v8_lvt of the same size, and both ramps end at 271 nA there (scratch runs at ss_cold, ss_cold_low_rc, ff_hot_low and ff_hot_high_rc, then `make crossings`). The startup bench now judges both ramps against the larger of the two final currents, so a ramp that ends at a lower operating point gives no figure and fails. It fails that way on the old cell at ss_cold_low_rc.
