@@ -36,8 +36,17 @@ logic:
 unit:
 	python3 -m pytest -q tests
 
+# The configurations run side by side, each into its own log. The logs are printed in a fixed
+# order with vitra last, so the last line is the converter's verdict.
+CONFIG_NAMES := $(filter-out vitra,$(notdir $(basename $(CONFIGS)))) vitra
+
 signoff: $(COSIM) layout
-	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	mkdir -p build/signoff-logs
+	$(MAKE) --no-print-directory -k -j $(words $(CONFIG_NAMES)) $(addprefix signoff-,$(CONFIG_NAMES)); \
+	status=$$?; for name in $(CONFIG_NAMES); do cat build/signoff-logs/$$name.log; done; exit $$status
+
+signoff-%:
+	signoff run signoff/$*.toml > build/signoff-logs/$*.log 2>&1
 
 # Runs too long for CI, each a target of its own so that make -j runs them side by side.
 # Every one writes its record under doc/records, failures too.

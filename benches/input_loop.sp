@@ -2,8 +2,8 @@ vitra-duty input_loop: loop gain of the current amplifier's input loops around g
 
 * The loop runs gx, mirror, cascode, input node, common-gate device and back to gx. It is opened
 * where the gate line leaves gx (camp_loop, written by input_loop.py from the camp cell). Both
-* sides of that break are capacitive, with XCX on one and some picofarads of gates on the other,
-* so a single voltage injection is off by their ratio (alone it never falls below 0 dB here).
+* sides of that break are capacitive, with the sources' drains on one and some picofarads of
+* gates on the other, so a single voltage injection is off by their ratio.
 * Middlebrook's double injection, a series voltage and a shunt current at the same point, is
 * exact for any impedances on either side.
 

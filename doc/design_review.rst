@@ -198,15 +198,18 @@ amplifier's chopped DC current). The figures here are from single ``signoff sim`
      - serious
      - Found in the runs, not in the walk: the differential charge of an edge reaches the
        integrator 1 to 2.5 us after the edge, because the amplifier is class A and must first
-       move its gate line gx (about 7 pF) with 0.5 uA and its output sinks at 250 nA. A pulse of
-       1 to 2.5 us (about 25 to 60 fF) ends partway through the arrival of its own window's edge
-       and the rest goes to the next conversion, so single conversions ring with a pole near
-       -0.5. At 50 fF after a step from 200 fF the pulses are 1.09, 2.52, 1.74, 2.14, 1.89 and
-       2.02 us against 2.0 us. Means and sums are exact.
-     - None yet. A faster transfer needs either more class-A bias, which raises the chopped
-       current of R13, or a path that carries edge charge without bias (class AB at gx, or a
-       common-mode charge cancel on inx and inr). Listed as open.
-     - offset (listing of the +-50 fF conversions); ``make records``: samesign, points.
+       move its gate line gx (about 7 pF) with 0.5 uA and its output sinks at 250 nA. A pulse
+       that ends while its window's edge is still arriving leaves the rest to the next
+       conversion, so single conversions ring. With the first drawn amplifier the pulses at
+       50 fF after a step from 200 fF were 1.09, 2.52, 1.74, 2.14, 1.89 and 2.02 us against
+       2.0 us. Means and sums are exact.
+     - The amplifier now has bleeders and a delayed common-mode cancel (the third
+       chopped-current attempt in the design notes). The ringing at 50 fF fell (1.17, 2.19,
+       1.94, 1.96 us), but a step from 70 to 100 fF now rings (3.35, 4.15, 3.85, 4.02 us
+       against 3.96 us). The README's rule for single readings asks for the fourth pulse
+       after an event. Listed as open.
+     - offset (listing of the +-50 fF conversions); ``make records``: samesign, points,
+       clockstop, overrange.
 
 Below about 5 fF the polarity may alternate, with a short pulse of the other sign, but the charge
 is kept and the mean signed width follows dC. ``make records``: deadband at 0, +-2 and +-5 fF.

@@ -5,16 +5,17 @@ import sys
 import klayout.db as db
 
 # unit sizes (um), following cells/camp.spice
-MIRROR_W, MIRROR_L = 2.0, 20.0        # gx/gr mirror units (series pairs, as the two below)
-SINK_W, SINK_L = 2.0, 20.0            # output sinks
-TAIL_W, TAIL_L = 2.0, 20.0            # CMFB tails
-BIAS_W, BIAS_L = 1.0, 20.0            # ibias mirror and vc series chain
-SOURCE_W, SOURCE_L = 2.0, 16.0        # pbias sources
-LOAD_W, LOAD_L = 2.0, 16.0            # cmgate loads and diode (series pairs)
+MIRROR_W, MIRROR_L = 1.35, 18.0       # gx/gr mirror units and output sinks, three in series
+TAIL_W, TAIL_L = 1.0, 10.0            # CMFB tails, two in series
+BLEED_W, BLEED_L = 2.0, 20.0          # bleeders, four in series
+BIAS_W, BIAS_L = 1.0, 20.0            # ibias mirror, starve source and vc series chain
+SOURCE_W, SOURCE_L = 3.0, 16.0        # pbias sources, six in series
+LOAD_W, LOAD_L = 3.0, 16.0            # cmgate loads, six in series
+DIODE_W, DIODE_L = 2.0, 16.0          # cmgate diode, two in series
 INPUT_W, INPUT_L = 10.0, 1.0          # common-gate inputs
 REPLICA_W, REPLICA_L = 2.5, 1.0       # common-gate replica
 LEVEL_W, LEVEL_L = 1.0, 1.0           # input level diode, lvt
-CASREP_W, CASREP_L = 2.0, 4.0         # cascode replica, lvt
+CASREP_W, CASREP_L = 4.0, 4.0         # cascode replica, lvt
 CASCODE_W, CASCODE_L = 4.0, 4.0       # nmos cascodes, lvt
 PAIR_W, PAIR_L = 1.0, 4.0             # CMFB pairs, lvt
 PCASCODE_W, PCASCODE_L = 4.0, 2.0     # pmos output cascodes, lvt
@@ -22,7 +23,10 @@ PCASBIAS_W, PCASBIAS_L = 0.42, 20.0   # pmos cascode bias diode, lvt
 VREF_W, VREF_L = 0.42, 20.0           # vdd/2 divider, lvt
 INV_N_W, INV_P_W, INV_L = 0.42, 0.84, 0.15
 SWITCH_W, SWITCH_L = 0.5, 0.15
-CAP_W, CAP_L = 25.0, 30.0             # XCX and XCR
+SLOW_L = 2.0                          # delay line's second inverter
+DRIVER_N_W, DRIVER_P_W = 1.0, 2.0     # cancel line driver
+CANCEL_CAP = 15.0                     # XCKX and XCKR
+DELAY_CAP = 4.0                       # XCK1
 
 # layers
 DIFF, TAP, NWELL = (65, 20), (65, 44), (64, 20)
@@ -94,8 +98,9 @@ def single(name, d, g, s, w, l):
     return unit(name, [d, s], g, w, l)
 
 
-def pair(name, d, g, s, w, l):
-    return unit(name, [d, name.lower() + "_mid", s], g, w, l)
+def stack(name, d, g, s, count, w, l):
+    inner = [f"{name.lower()}_{k}" for k in range(1, count)]
+    return unit(name, [d] + inner + [s], g, w, l)
 
 
 def dummy(rail, w, l):
@@ -180,6 +185,8 @@ tracks = []
 def draw_group(group, x0, y0, width):
     """Draws a group from (x0, y0); returns the top of its ring."""
     well_implant, tap_implant = (NSDM, PSDM) if group.kind == "n" else (PSDM, NSDM)
+    x1 = x0 + width
+    ring_x = x1 - BAR / 2
     bars = [y0]
     y = y0 + BAR + ROW_TO_BAR
     for r in group.rows:
@@ -200,12 +207,16 @@ def draw_group(group, x0, y0, width):
         for left, right, bottom in runs:
             box(LVTN, left - 0.3, bottom - 0.3, right + 0.3, top_y + 0.3)
 
-        # channel
-        nets = list(r["bottom"])
+        # channel: the rail first, and the chop and delay lines last above a second rail
+        # track, so no node ahead of SA1 lies beside them
+        present = {net for net, _, _ in terminals}
+        upper = [net for net in r["top"] if net in present]
+        nets = [group.rail] + list(r["bottom"])
         for net, _, _ in terminals:
-            if net not in nets and net not in r["top"]:
+            if net not in nets and net not in upper:
                 nets.append(net)
-        nets += r["top"]
+        if upper:
+            nets += ["shield"] + upper
         track_y = {net: top_y + HEAD + 0.8 + k * TRACK_PITCH for k, net in enumerate(nets)}
 
         # The two nets of a pair get stubs of one height and tracks of one length, so the
@@ -213,19 +224,30 @@ def draw_group(group, x0, y0, width):
         def partner(net):
             return PARTNER[net] if PARTNER.get(net) in track_y else net
 
+        # Rail stubs rise to the upper rail track where there is one, so that they stand
+        # between the chop stubs and the stubs of the nodes ahead of SA1.
+        def target(net):
+            return "shield" if net == group.rail and "shield" in track_y else net
+
         for net, tx, ty in terminals:
-            stub_top = max(track_y[net], track_y[partner(net)])
+            stub_top = max(track_y[target(net)], track_y[partner(net)])
             box(MET1, tx - 0.145, ty, tx + 0.145, stub_top)
-            via1(tx, track_y[net])
+            via1(tx, track_y[target(net)])
+
+        # rail tracks run the full row and tie to the ring's right side
         for net in nets:
             places = [tx for n, tx, _ in terminals if n in (net, partner(net))]
-            tracks.append((net, track_y[net], min(places), max(places)))
+            if net in (group.rail, "shield"):
+                tracks.append((group.rail, track_y[net], min(places + [ring_x]), ring_x))
+                mcon_stack(ring_x, track_y[net])
+                via1(ring_x, track_y[net])
+            else:
+                tracks.append((net, track_y[net], min(places), max(places)))
         y = track_y[nets[-1]] + 0.16 + 0.5
         bars.append(y)
         y += BAR + ROW_TO_BAR
 
     # guard ring with a tap bar under every row
-    x1 = x0 + width
     top_bar = bars[-1]
     for bar_y in bars:
         box(TAP, x0, bar_y, x1, bar_y + BAR)
@@ -247,11 +269,6 @@ def draw_group(group, x0, y0, width):
     if group.kind == "p":
         box(NWELL, x0 - 0.3, y0 - 0.3, x1 + 0.3, top_bar + BAR + 0.3)
 
-    # ring to its rail along the bottom bar
-    ring_x = x0 + 1.0
-    mcon_stack(ring_x, y0 + BAR / 2)
-    via1(ring_x, y0 + BAR / 2)
-    tracks.append((group.rail, y0 + BAR / 2, ring_x, ring_x))
     return top_bar + BAR
 
 
@@ -262,12 +279,12 @@ PARTNER = {}
 for first, second in PAIRS:
     PARTNER[first], PARTNER[second] = second, first
 
-# In the switch rows the chop lines take the top of the channel, above a rail track that
-# runs past their ends, so no track beside them carries a node ahead of SA1. The switched
-# nets take the bottom in mirrored order (casp dx dr casn), which keeps their stubs beside
-# the chop gate stubs short.
-CHOP_LINES = ["chop", "chopb", "chopt"]
+# lines that swing with chop, kept at the channel tops and in the shielded columns
+CHOP_LINES = ["chop", "chopb", "chopt", "starve", "delay", "delayed", "cancel"]
 
+# In the switch rows the switched nets take the bottom in mirrored order (casp dx dr casn),
+# which keeps their stubs beside the chop gate stubs short. The delay line and cancel
+# driver sit at the right end, past every terminal of a node ahead of SA1.
 nmos_short = row([
     dummy("vss", INPUT_W, INPUT_L),
     single("XMX5", "gx", "vb", "inx", INPUT_W, INPUT_L),
@@ -297,48 +314,72 @@ nmos_short = row([
     single("XMP4", "cmgate", "vref", "tailn", PAIR_W, PAIR_L),
     single("XMP3", "vdd", "outn", "tailn", PAIR_W, PAIR_L),
     dummy("vss", PAIR_W, PAIR_L),
-]), bottom=["casp", "dx", "dr", "casn"], top=["vss"] + CHOP_LINES)
+]), [
+    single("XMK1", "delay", "chop", "starve", INV_N_W, INV_L),
+    single("XMK4", "delayed", "delay", "vss", INV_N_W, SLOW_L),
+    single("XMK6", "cancel", "delayed", "vss", DRIVER_N_W, INV_L),
+], bottom=["casp", "dx", "dr", "casn"], top=CHOP_LINES)
 
 nmos_bias = row([
     dummy("vss", BIAS_W, BIAS_L),
     single("XMB1", "ibias", "ibias", "vss", BIAS_W, BIAS_L),
     single("XMB3", "pbias", "ibias", "vss", BIAS_W, BIAS_L),
     single("XMB13", "vcasp", "ibias", "vss", BIAS_W, BIAS_L),
+    single("XMK2", "starve", "ibias", "vss", BIAS_W, BIAS_L),
     single("XMB2", "ibias", "ibias", "vss", BIAS_W, BIAS_L),
     unit("XMB10", ["vcbot", "vcmid", "vcend", "vss"], "vc", BIAS_W, BIAS_L),
     dummy("vss", BIAS_W, BIAS_L),
-])
+], top=CHOP_LINES)
 
-# Mirror array: every group below is point-symmetric about the array center. The CMFB
-# tails take one unit from each side, so tpx/tpr and tnx/tnr sit on mirrored places.
+# bleeders: each side's two units mirrored about the vbleed diode
+bleeders = row([dummy("vss", BLEED_W, BLEED_L)] + [
+    stack(name, drain, "vbleed", "vss", 4, BLEED_W, BLEED_L)
+    for name, drain in [("XMX12", "inx"), ("XMR12", "inr"), ("XMB16", "vbleed"),
+                        ("XMR13", "inr"), ("XMX13", "inx")]
+] + [dummy("vss", BLEED_W, BLEED_L)])
+
+# Mirror array: every group below is point-symmetric about the array center.
 CENTROID = [
-    "tpr dx nr nx",
-    "dr tnr nx nr",
-    "nr nx tnx dr",
-    "nx nr dx tpx",
+    "nx nr dx",
+    "dr nx nr",
+    "nr nx dr",
+    "dx nr nx",
 ]
 MIRROR_UNITS = {
-    "nx": ("nx", "gx", ["XMX8", "XMX9", "XMX10", "XMX11"], MIRROR_W, MIRROR_L),
-    "nr": ("nr", "gr", ["XMR8", "XMR9", "XMR10", "XMR11"], MIRROR_W, MIRROR_L),
-    "dx": ("dx", "gx", ["XMX12", "XMX13"], SINK_W, SINK_L),
-    "dr": ("dr", "gr", ["XMR12", "XMR13"], SINK_W, SINK_L),
-    "tpx": ("tailp", "gx", ["XMT1"], TAIL_W, TAIL_L),
-    "tpr": ("tailp", "gr", ["XMT2"], TAIL_W, TAIL_L),
-    "tnx": ("tailn", "gx", ["XMT3"], TAIL_W, TAIL_L),
-    "tnr": ("tailn", "gr", ["XMT4"], TAIL_W, TAIL_L),
+    "nx": ("nx", "gx", ["XMX8", "XMX9", "XMX10", "XMX11"]),
+    "nr": ("nr", "gr", ["XMR8", "XMR9", "XMR10", "XMR11"]),
+    "dx": ("dx", "gx", ["XMX14", "XMX15"]),
+    "dr": ("dr", "gr", ["XMR14", "XMR15"]),
 }
 taken = {key: 0 for key in MIRROR_UNITS}
 mirror_rows = []
 for line in CENTROID:
     units = [dummy("vss", MIRROR_W, MIRROR_L)]
     for key in line.split():
-        drain, gate, names, w, l = MIRROR_UNITS[key]
-        units.append(pair(names[taken[key]], drain, gate, "vss", w, l))
+        drain, gate, names = MIRROR_UNITS[key]
+        units.append(stack(names[taken[key]], drain, gate, "vss", 3, MIRROR_W, MIRROR_L))
         taken[key] += 1
     units.append(dummy("vss", MIRROR_W, MIRROR_L))
     mirror_rows.append(row(units))
 
+# CMFB tails take one unit from each input side, each tail's two units mirrored
+TAILS = "tpx tnr tnx tpr"
+TAIL_UNITS = {
+    "tpx": ("tailp", "gx", "XMT1"),
+    "tpr": ("tailp", "gr", "XMT2"),
+    "tnx": ("tailn", "gx", "XMT3"),
+    "tnr": ("tailn", "gr", "XMT4"),
+}
+tails = row([dummy("vss", TAIL_W, TAIL_L)] + [
+    stack(TAIL_UNITS[key][2], TAIL_UNITS[key][0], TAIL_UNITS[key][1], "vss", 2, TAIL_W, TAIL_L)
+    for key in TAILS.split()
+] + [dummy("vss", TAIL_W, TAIL_L)])
+
 pmos_short = row([
+    dummy("vdd", DIODE_W, DIODE_L),
+    stack("XMD1", "cmgate", "cmgate", "vdd", 2, DIODE_W, DIODE_L),
+    stack("XMD2", "cmgate", "cmgate", "vdd", 2, DIODE_W, DIODE_L),
+    dummy("vdd", DIODE_W, DIODE_L),
     single("XMI2", "chopb", "chop", "vdd", INV_P_W, INV_L),
     single("XMI4", "chopt", "chopb", "vdd", INV_P_W, INV_L),
     single("XMS5", "loada", "chopb", "pcasn", SWITCH_W, SWITCH_L),
@@ -352,45 +393,56 @@ pmos_short = row([
     dummy("vdd", PCASCODE_W, PCASCODE_L),
     single("XMB14", "vcasp", "vcasp", "vdd", PCASBIAS_W, PCASBIAS_L),
     single("XMV1", "vref", "vref", "vdd", VREF_W, VREF_L),
-]), bottom=["pcasp", "loada", "loadb", "pcasn"], top=["vdd"] + CHOP_LINES)
+]), [
+    single("XMK3", "delay", "chop", "vdd", INV_P_W, INV_L),
+    single("XMK5", "delayed", "delay", "vdd", INV_P_W, SLOW_L),
+    single("XMK7", "cancel", "delayed", "vdd", DRIVER_P_W, INV_L),
+], bottom=["pcasp", "loada", "loadb", "pcasn"], top=CHOP_LINES)
 
-# sources: gx and gr units interleaved about the pbias diode
-pmos_sources = row([dummy("vdd", SOURCE_W, SOURCE_L)] + [
-    single(name, drain, "pbias", "vdd", SOURCE_W, SOURCE_L)
-    for name, drain in [
-        ("XMB5", "vb"), ("XMX1", "gx"), ("XMR1", "gr"), ("XMR2", "gr"), ("XMX2", "gx"),
-        ("XMB4", "pbias"),
-        ("XMX3", "gx"), ("XMR3", "gr"), ("XMR4", "gr"), ("XMX4", "gx"), ("XMB8", "vc"),
-    ]
-] + [dummy("vdd", SOURCE_W, SOURCE_L)])
+# Sources: gx and gr units point-symmetric about the array center, the four bias
+# sources on the remaining places.
+SOURCES = [
+    "gr vb pbias gx",
+    "gx gr gr gx",
+    "gx vc vbleed gr",
+]
+SOURCE_NAMES = {
+    "gx": ["XMX1", "XMX2", "XMX3", "XMX4"],
+    "gr": ["XMR1", "XMR2", "XMR3", "XMR4"],
+    "vb": ["XMB5"], "pbias": ["XMB4"], "vc": ["XMB8"], "vbleed": ["XMB15"],
+}
+taken = {key: 0 for key in SOURCE_NAMES}
+source_rows = []
+for line in SOURCES:
+    units = [dummy("vdd", SOURCE_W, SOURCE_L)]
+    for drain in line.split():
+        units.append(stack(SOURCE_NAMES[drain][taken[drain]], drain, "pbias", "vdd", 6,
+                           SOURCE_W, SOURCE_L))
+        taken[drain] += 1
+    units.append(dummy("vdd", SOURCE_W, SOURCE_L))
+    source_rows.append(row(units))
 
-# loads interdigitated ABBA between the two diode units
-pmos_loads = row([
-    dummy("vdd", LOAD_W, LOAD_L),
-    pair("XMD1", "cmgate", "cmgate", "vdd", LOAD_W, LOAD_L),
-    pair("XML1", "loada", "cmgate", "vdd", LOAD_W, LOAD_L),
-    pair("XML3", "loadb", "cmgate", "vdd", LOAD_W, LOAD_L),
-    pair("XML4", "loadb", "cmgate", "vdd", LOAD_W, LOAD_L),
-    pair("XML2", "loada", "cmgate", "vdd", LOAD_W, LOAD_L),
-    pair("XMD2", "cmgate", "cmgate", "vdd", LOAD_W, LOAD_L),
-    dummy("vdd", LOAD_W, LOAD_L),
-])
+# loads interdigitated ABBA
+pmos_loads = row([dummy("vdd", LOAD_W, LOAD_L)] + [
+    stack(name, drain, "cmgate", "vdd", 6, LOAD_W, LOAD_L)
+    for name, drain in [("XML1", "loada"), ("XML3", "loadb"), ("XML4", "loadb"), ("XML2", "loada")]
+] + [dummy("vdd", LOAD_W, LOAD_L)])
 
 # XMV2 sits in its own well on vref
 vref_well = Group("p", "vref", [row(lvt([single("XMV2", "vss", "vss", "vref", VREF_W, VREF_L)]))])
 
-nmos = Group("n", "vss", [nmos_short, nmos_bias] + mirror_rows)
-pmos = Group("p", "vdd", [pmos_short, pmos_sources, pmos_loads])
+nmos = Group("n", "vss", [nmos_short, nmos_bias, bleeders] + mirror_rows + [tails])
+pmos = Group("p", "vdd", [pmos_short] + source_rows + [pmos_loads])
 
-# bus columns: vss next to the capacitor plates, vdd between their top plates, and the
-# chop lines between two vss shields, left of every node that they could couple into
-NETS = ["vss", "gx", "vdd", "gr", "shield", "chop", "chopb", "chopt", "shield",
-        "ibias", "pbias", "vb", "vlevel", "vc", "vcbot", "vcasp",
-        "inx", "nx", "dx", "tailp", "cmgate", "tailn", "dr", "nr", "inr", "vref",
-        "outp", "loada", "pcasp", "casp", "casn", "pcasn", "loadb", "outn"]
+# bus columns: the rails, then the chop and delay lines between two vss shields, left of
+# every node that they could couple into
+NETS = ["vss", "vdd", "shield"] + CHOP_LINES + ["shield",
+        "ibias", "pbias", "vb", "vlevel", "vc", "vcbot", "vcasp", "vbleed",
+        "gx", "inx", "nx", "dx", "tailp", "cmgate", "tailn", "dr", "nr", "inr", "gr",
+        "vref", "outp", "loada", "pcasp", "casp", "casn", "pcasn", "loadb", "outn"]
 CAP_X = 0.0
-CAP_PITCH = CAP_L + 4.0
-BUS_X = CAP_X + max(CAP_W + 0.28, vref_well.width() + 0.3) + 3.0
+CAP_SPAN = CANCEL_CAP + 0.28
+BUS_X = CAP_X + max(CAP_SPAN, vref_well.width() + 0.3) + 3.0
 shields = []
 for k, net in enumerate(NETS):
     if net == "shield":
@@ -400,32 +452,56 @@ for k, net in enumerate(NETS):
 GROUP_X = BUS_X + len(NETS) * BUS_PITCH + 1.5
 
 width = max(nmos.width(), pmos.width())
-y = draw_group(nmos, GROUP_X, 0.0, width)
-draw_group(pmos, GROUP_X, y + 2.5, width)
+pmos_y = draw_group(nmos, GROUP_X, 0.0, width) + 2.5
+draw_group(pmos, GROUP_X, pmos_y, width)
 
 # The vref well is placed above every other track, because its tracks cross the bus
 # from the left and would meet the tracks that leave it to the right.
-draw_group(vref_well, CAP_X + 0.3, max(2 * CAP_PITCH, max(t[1] for t in tracks)) + 2.0, vref_well.width())
+vref_y = max(t[1] for t in tracks) + 2.0
+draw_group(vref_well, CAP_X + 0.3, vref_y, vref_well.width())
 
-# input loop capacitors, met3 bottom plate on vss and met4 top plate
-span = {"vss": (3.0, CAP_PITCH + 3.0)}
-for k, plate in enumerate(("gx", "gr")):
-    cap_y = k * CAP_PITCH
-    box(MET3, CAP_X, cap_y, CAP_X + CAP_W + 0.28, cap_y + CAP_L + 0.28)
-    box(MET3, CAP_X + CAP_W, cap_y + 2.0, bus["vss"] + 0.2, cap_y + 4.0)
-    box(CAPM, CAP_X + 0.14, cap_y + 0.14, CAP_X + 0.14 + CAP_W, cap_y + 0.14 + CAP_L)
-    box(MET4, CAP_X + 0.14, cap_y + 0.14, CAP_X + 0.14 + CAP_W, cap_y + 0.14 + CAP_L)
-    vx = CAP_X + 1.0
-    while vx < CAP_X + CAP_W - 0.8:
-        vy = cap_y + 1.0
-        while vy < cap_y + CAP_L - 0.8:
+
+# capacitors: met3 bottom plate, met4 top plate on a via3 array
+def mim(x, y, size):
+    box(MET3, x, y, x + size + 0.28, y + size + 0.28)
+    box(CAPM, x + 0.14, y + 0.14, x + 0.14 + size, y + 0.14 + size)
+    box(MET4, x + 0.14, y + 0.14, x + 0.14 + size, y + 0.14 + size)
+    vx = x + 1.0
+    while vx < x + size - 0.8:
+        vy = y + 1.0
+        while vy < y + size - 0.8:
             square(VIA3, vx, vy, 0.2)
             vy += 2.0
         vx += 2.0
-    strap_y = cap_y + CAP_L - 2.0
-    box(MET4, CAP_X + CAP_W, strap_y - 0.5, bus[plate] + 0.2, strap_y + 0.5)
+
+
+# Both cancel capacitors lie below the bus, where no other column runs, mirrored about
+# the cancel strap between them. The cancel column runs on past the inr strap, so the
+# inx and inr straps cross it alike.
+span = {}
+CAP_GAP = 4.0
+middle = -2.0 - CAP_SPAN - CAP_GAP / 2
+straps = {"inx": middle + CAP_GAP / 2 + CAP_SPAN / 2, "inr": middle - CAP_GAP / 2 - CAP_SPAN / 2}
+for plate, strap_y in straps.items():
+    mim(CAP_X, strap_y - CAP_SPAN / 2, CANCEL_CAP)
+    box(MET4, CAP_X + CANCEL_CAP, strap_y - 0.5, bus[plate] + 0.2, strap_y + 0.5)
     via3(bus[plate], strap_y)
     span[plate] = (strap_y, strap_y)
+box(MET3, CAP_X, middle - CAP_GAP / 2 - 1.0, CAP_X + 2.0, middle + CAP_GAP / 2 + 1.0)
+via2(CAP_X + 1.0, middle)
+box(MET2, CAP_X + 1.0, middle - 0.16, bus["cancel"] + 0.185, middle + 0.16)
+via2(bus["cancel"], middle)
+span["cancel"] = (straps["inr"] - 3.0, middle)
+
+# delay capacitor left of the bus, its vss plate on the first column
+delay_y = pmos_y - 20.0
+mim(CAP_X, delay_y, DELAY_CAP)
+box(MET3, CAP_X + DELAY_CAP, delay_y + 0.5, bus["vss"] + 0.2, delay_y + 1.5)
+span["vss"] = (delay_y + 1.0, delay_y + 1.0)
+strap_y = delay_y + DELAY_CAP - 0.6
+box(MET4, CAP_X + DELAY_CAP - 1.0, strap_y - 0.5, bus["delay"] + 0.2, strap_y + 0.5)
+via3(bus["delay"], strap_y)
+span["delay"] = (strap_y, strap_y)
 
 # tracks to the bus
 for net, ty, left, right in tracks:
@@ -433,6 +509,13 @@ for net, ty, left, right in tracks:
     via2(bus[net], ty)
     low, high = span.get(net, (ty, ty))
     span[net] = (min(low, ty), max(high, ty))
+
+# Each pair's columns run over the same height, so every chop or delay track that
+# crosses one of them crosses the other too.
+for first, second in PAIRS:
+    low = min(span[first][0], span[second][0])
+    high = max(span[first][1], span[second][1])
+    span[first] = span[second] = (low, high)
 for net, (low, high) in span.items():
     box(MET3, bus[net] - 0.2, low - 0.3, bus[net] + 0.2, high + 0.3)
 

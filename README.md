@@ -24,23 +24,27 @@ The logic reads the comparator at every rising CLK edge, in the sense of the pol
 
 ## Results
 
-Every figure is from the schematic (transistor level with estimated wire loads, logic in d_cosim), from the `signoff run signoff/vitra.toml` that `.ci/run` made on a clean clone of commit 0ea16c6 on 2026-12-22. It ended SIGNOFF OPEN: everything that failed is in signoff/pending.
+The figures are from the `signoff run signoff/vitra.toml` that `.ci/run` made on a clean clone of commit 21d6a2c on 2026-12-23 (28 min 44 s on 8 cores, with two other simulations running beside it). It ended SIGNOFF OPEN: everything that failed is in signoff/pending. "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench.
 
-| row | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.95 us | 8.01 us | 7.91 us | convert |
-| nonlinearity, 9 points | 1 %FS | 0.18 %FS | 0.04 %FS | 0.23 %FS | linearity |
-| sign detection latency | 4 periods | 3.99 | 3.99 | 3.99 | sign |
-| full-scale drift, 0 to 70 C | 2 % | 0.31 % | | | drift |
-| CMFB phase margin | 50 deg | 71.6 deg | 70.0 deg | 69.4 deg | cmfb |
-| supply power | 36 uW | 12.0 uW | | | power |
-| bias start-up, 1 us and 1 ms ramps | 100 us | 0.16 us | 0.59 us | 0.03 us | startup |
-| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -26.9 to +30.9 fF, missed | | | offset |
-| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 (Icarus, RTL) | | | logic |
-| sign change between unequal magnitudes (project row) | 4 periods | 5.49, missed | 5.49, missed | 5.49, missed | sign_unequal |
-| +-10 fF sign changes under mismatch, 5 samples (project row) | 4 periods | 1 sample loses a polarity | | | sign_small |
+| row | limit | tt | ss_cold | ff_hot | netlist | bench |
+|---|---|---|---|---|---|---|
+| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.95 us | 8.01 us | 7.92 us | extracted | convert |
+| nonlinearity, 9 points | 1 %FS | 0.25 %FS | 0.39 %FS | 0.18 %FS | extracted | linearity |
+| sign detection latency, 10 to 200 fF at 4 edge phases | 4 periods | 2.49 | 2.49 | 2.49 | extracted | sign |
+| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -11.3 to +9.4 fF | | | extracted | offset |
+| full-scale drift, 0 to 70 C | 2 % | 0.21 % | | | extracted | drift |
+| CMFB phase margin | 50 deg | 70.7 deg | 69.7 deg | 68.4 deg | extracted | cmfb |
+| supply power | 36 uW | 13.2 uW | | | extracted | power |
+| bias start-up, 1 us and 1 ms ramps | 100 us | 0.44 us | 0.87 us | 0.38 us | extracted | startup |
+| logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | logic |
+| sign change between unequal magnitudes (own row) | 4 periods | 2.49 | 2.49 | 2.49 | extracted | sign_unequal |
+| +-10 fF sign changes, every one of 5 samples (own row) | 4 periods | 2.49 | | | extracted | sign_small |
+| chopped DC current of the amplifier, mean +- 3 sigma, 10 samples (own row) | +-5 nA | -5.99 to +7.16 nA, missed | | | extracted | chop_current |
+| input-loop phase margin, gx and gr (own row) | 45 deg | 70.1 deg | 70.2 deg | 70.1 deg | extracted | input_loop |
+| dI_B against I_D at code 10, every one of 10 samples (own row) | 0.85 to 0.95 | 0.884 to 0.910 | | | schematic | idac_ratio |
+| comparator delay, 10 mV/us ramp (own row) | 60 ns | 25.4 ns | 41.1 ns | 17.6 ns | schematic | cmp_delay |
 
-Resolution, the model's gain agreement and the flow are not built yet. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts, at 7.91 to 7.95 us and 2.54 to 2.55 us (`make records`, doc/records, tt).
+The same run passed signoff/camp.toml (zero DRC errors, LVS match, CMFB phase margin on the extracted amplifier, the planted layout fault caught) and signoff/vitra_crossings.toml, which holds the bias start-up and the comparator delay at the four corners where the specification's ranges cross (worst 0.87 us and 41.1 ns at ss_cold). Resolution, the model's gain agreement and the flow are not built yet. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts, at 7.95 to 8.01 us and 2.53 to 2.54 us (`make records`, doc/records, tt).
 
 ## Ports
 
@@ -56,17 +60,17 @@ Resolution, the model's gain agreement and the flow are not built yet. At codes 
 
 CK2 goes high at the first CLK rising edge after rst_n is released, so the first whole CLK period after release is a CK2-high window, and windows alternate from there. A pulse in a CK2-low window means dC > 0, a pulse in a CK2-high window dC < 0. A pulse that fills its whole window marks over-range, and the integrator is then reset in the first half of the next window. The excitation E must change 50 to 200 ns after each CLK edge (high while CLK is high) so that the chopper has switched before the charge arrives. rst_n must be asserted after any stop of CLK, because a stopped clock freezes the steering and the integrator winds away.
 
-Every pulse removes charge that the sensor delivered, so the sum of the signed pulses is exact, but a single pulse carries the edges since the last one and some pulses do not give the magnitude. Read the magnitude from the third pulse after any of the events below. The second is within about 3% at full scale, and the records in doc/records (`make records`, tt) show each case conversion by conversion.
+Every pulse removes charge that the sensor delivered, so the sum of the signed pulses is exact, but a single pulse carries the edges since the last one and some pulses do not give the magnitude. Read the magnitude from the fourth pulse after any of the events below, or better from a mean over several conversions. Single pulses from the fourth on are within about 2% of the settled width, and the records in doc/records (`make records`, tt) show each case conversion by conversion.
 
 | event | first pulses after it | record |
 |---|---|---|
-| reset | 4.70, 8.12, 7.94 us at +200 fF | clockstop |
-| over-range, then -200 fF | +13.01 (old sign), -10.94, -7.75, -7.96 us | overrange |
-| new sign, +10 to -200 fF | first pulse up to 1.5 times full scale, then one edge short if it passed 10 us | sign, overrange |
-| step of more than about 100 fF toward a small value | +200 to +10 fF: -0.34 (other sign), +0.30, +0.41 us | samesign |
+| reset | 3.44, 9.40, 7.88, 7.95 us at +200 fF | clockstop |
+| over-range, then -200 fF | +13.02 (old sign), -12.94, -5.91, -8.05 us | overrange |
+| new sign, +300 to -200 fF | -3.57, -9.36, -7.88, -7.95 us | overrange |
+| step of more than about 100 fF toward a small value | +200 to +10 fF: -0.34 (other sign), +0.29, +0.40 us | samesign |
 | a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Between about 25 and 60 fF the edge charge arrives while the pulse is still running, and single conversions ring after a change for about five conversions (+200 to +50 fF: 1.18, 2.51, 1.77, 2.10, 1.61 us against 2.0 us, samesign record). This is an open item of the current amplifier. Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.075, +0.004 and +0.082 us at -2, 0 and +2 fF, deadband record).
+Single conversions ring after a change, because part of an edge's charge can arrive after the pulse has ended. From +70 to +100 fF the pulses were 3.35, 4.15, 3.85, 4.02, 3.93, 3.98 us against 3.96 us (points record), and from +200 to +50 fF 1.17, 2.19, 1.94, 1.96 us (samesign record). This is an open item of the current amplifier. Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.078, -0.001 and +0.078 us at -2, 0 and +2 fF, deadband record).
 
 ## Building and testing
 
@@ -75,7 +79,7 @@ make
 make test
 ```
 
-`make` builds the control logic into the d_cosim library (Verilator through ngspice's vlnggen). `make test` runs the unit tests of the measurement scripts and then `signoff run` on every configuration in signoff/. The project needs the `signoff` command, which is installed on the development machines. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `make records` runs the long records kept in doc/records. The CI script `.ci/run` installs what the build uses (make, g++ and Icarus Verilog from the distribution, numpy and pytest from PyPI) and runs both commands.
+`make` builds the control logic into the d_cosim library (Verilator through ngspice's vlnggen). `make test` runs the unit tests of the measurement scripts and then `signoff run` on every configuration in signoff/, side by side, printing the converter's verdict last. The project needs the `signoff` command, which is installed on the development machines. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `make records` runs the long records kept in doc/records. The CI script `.ci/run` installs what the build uses (make, g++ and Icarus Verilog from the distribution, numpy and pytest from PyPI) and runs both commands.
 
 ## Layout of the repository
 

@@ -66,22 +66,28 @@ The first extracted camp gave the converter -5.26 and -4.21 fF of offset at tt, 
 
 Single conversions at +50 fF came out 1.09, 2.52, 1.74, 2.14, 1.89, 2.02 and 1.95 us after the first window (offset bench, extracted, tt, nominal), a ringing with a pole near -0.5, where the plan expects a memory pole between +0.05 and -0.15. V_d in an inactive half period of a 50 fF run shows why: the 5 mV of an edge arrives nothing for about 1 us, then ramps and is complete about 2.5 us after the edge, for both edges. The amplifier is class A. On a rising edge its gate line gx (about 5.4 pF of mirror gates, 1.5 pF of MIM and 0.3 pF of wiring) is raised by the 0.5 uA of its sources before the mirror takes the charge, and on a falling edge the output sinks can only fall from 250 nA to zero. A pulse shorter than the arrival ends before its own window's edge has arrived, and the rest goes to the next conversion. Where the pulse ends inside the ramp, a short pulse leaves more for the next one, which is the ringing. At 10 fF the pulse ends before any of the edge arrives, every time, so nothing rings; at 100 fF and above the pulse outlasts the ramp.
 
-The sum of the pulses is exact, so the linearity, offset and sign rows hold. It is left open, because both fixes reach beyond sizing. More bias in the input branch speeds the transfer but raises the chopped DC current in proportion, and that row already misses. A path that carries the edge charge with no bias current (class AB at gx, or capacitors from an inverted clock that cancel most of the 0.8 pC of common-mode charge on inx and inr) is the better fix and needs a new block design and layout.
+The sum of the pulses is exact, so the linearity, offset and sign rows hold. The amplifier of the third chopped-current attempt below (bleeders and a delayed common-mode cancel) moved the ringing rather than removing it. At +50 fF after +200 fF the pulses are now 1.17, 2.19, 1.94 and 1.96 us (samesign record), but a step from +70 to +100 fF now rings at 3.35, 4.15, 3.85, 4.02, 3.93 and 3.98 us against 3.96 us (points record), where the first amplifier settled at once, and the second pulse after reset is 9.40 us against 7.95 us (clockstop record). The fourth pulse after each recorded event is within about 2% of the settled width. The cause of the ringing at 100 fF was not traced. It is left open.
 
 ### Chopped DC current of the amplifier over its row
 
-The row asks for the amplifier's chopped DC differential current within +-5 nA at mean +- 3 sigma over 10 samples at tt. The extracted camp gives 2.09 nA sigma, -6.93 to +5.60 nA (benches/chop_current.sp). Attempts so far, each run as a 10-seed block bench:
+The row asks for the amplifier's chopped DC differential current within +-5 nA at mean +- 3 sigma over 10 samples at tt. The first drawn camp gave 2.09 nA sigma, -6.93 to +5.60 nA (benches/chop_current.sp). Attempts, each run as a 10-seed block bench:
 
 1. First converter: gx/gr mirror units, sources, loads and CMFB diode enlarged to series pairs of long devices (recorded in the first converter's notes above).
 2. Every unit enlarged within the present device list (sources 6/20, mirror, sinks and tails 3/20, loads 3/20) with the bias lowered to 0.72 of its value: 2.12 nA sigma over the same seeds on the schematic (-6.73 to +5.96 nA), with the CMFB margin down from 72 to 63 degrees and the falling-edge transfer near its 0.1% budget at ss_cold. Mismatch switched on one group at a time showed sources, loads, sinks and mirror sharing D (0.97, 0.86, 0.89 and 0.63 nA of the resized cell's 1.70 nA). Not taken, because it slows the edge transfer above.
 
-D falls mainly with bias current, and the falling edge sets how low the bias can go. The next attempt is the class-AB charge path at gx, which lets the bias drop by about half, with stacked sources and loads (about 0.9 nA sigma by calculation, not yet run).
+D falls mainly with bias current, and the falling edge sets how low the bias can go.
+
+3. Halving the whole bias with a common-mode charge cancel beside it did not work: at half bias the differential charge took about 8 us to reach 99.9% at tt, because the transfer speed is the common-gate device's gm over the input node's capacitance. The common-gate devices therefore keep their 500 nA, and bleeders of 250 nA (stacks of four w=2 l=20 from a diode of the same stack) take half of it away at inx and inr. The mirror, sinks and loads then run at half current, as stacks of larger units (sources six w=3 l=16, mirror and sink units three w=1.35 l=18, loads six w=3 l=16), and D falls with them. The slewing of gx that the large edge charge caused is removed by a delayed common-mode cancel: a starved inverter from ibias with a 4x4 um MIM capacitor drives a cancel line that falls 0.29 to 0.45 us after chop rises, once E has risen, and rises 6 to 10 ns after chop falls, before E falls. Two 15x15 um MIM capacitors couple it into inx and inr. The mirror gates now give gx enough capacitance for the input loops, so their MIM capacitors were removed (input-loop phase margin 65 degrees on the schematic). On the schematic the cell gave -3.68 to +3.76 nA (10 samples, tt) and 1.00 nA sigma over 40 samples, and on the drawn cell -4.08 to +3.90 nA (1.33 nA sigma, 10 samples, extracted, tt). The layout has 213 devices against 96 and 111,366 um2 against 40,890 um2. The CMFB phase margin fell from about 70 to 54.7 degrees at ff_hot (limit 50), and the cancel is sized for the 0.8 V excitation, so it cancels about 90% of the common-mode charge at 1.8 V. Taken.
 
 ### Comparator slower than 60 ns on a ramp
 
 The new cmp_delay row (benches/cmp_delay.sp) missed at its first run: 56.9 ns rising and 60.5 ns falling at tt, 68.3 and 72.3 ns at ss_cold, against 60 ns at every corner. On a slow ramp the comparator stays linear until it trips, so its delay is the sum of its stages' time constants. Probing each stage against its static value at the trip point gave about 9 ns for the preamp, 6 ns for the second stage, 42 ns for the gain stage and 10 ns for the inverters at tt. The gain node's time constant is its capacitance times the stage's output resistance.
 
 Doubling the gain stage's current (1 uA) and taking the second stage to 750 nA gave 41.7 ns at tt and 52.4 ns at ss_cold, but 71.2 ns at ss_cold_low_rc in `make crossings`, and it raised the comparator's current by about 1.7 uA, because the gain stage's fold and output branches follow its tail. Shortening the gain stage's mirrors and sinks to L = 0.15 lowers the gain node's resistance with no current, and the gain stage went back to 500 nA. The second stage stays at 750 nA. The delay is now 25.4 ns at tt and 41.1 ns at ss_cold, at 2.93 uA for the comparator at tt (cmp_delay, `signoff sim` at tt, and `make crossings`). The systematic offset went from 0.1 to 0.55 mV, and a scratch run of the same deck with a +-30 mV sweep over 20 mismatch seeds gave 6.5 mV sigma, as before.
+
+### Redrawn amplifier
+
+The amplifier of the third chopped-current attempt was drawn again with layout/camp.py in the same style (common-centroid mirror, sink and source arrays, CMFB tails in the order tpx tnr tnx tpr, bleeders mirrored about their diode, ABBA loads). The delay and cancel lines were given the chop lines' treatment: they run at the top of their channel above a supply track, between vss shields, left of every node ahead of the chopper. Every pair of nets ahead of the chopper sees the same coupling to each of chop, chopb, chopt, cancel and the delay nodes within 0.026 fF (extracted netlist of `signoff run signoff/camp.toml`). The cell passes that run with 213 devices at 111,366 um2. Its nominal offset is -1.03 and +0.97 fF for the two polarities against -0.29 and +0.27 fF on the schematic, with an intercept of +0.03 fF, and one extra supply track above the switched nets did not change it. The cause was not found, and the wiring capacitance on gx and gr (about 0.33 pF each) is one unchecked candidate. It is well inside the offset row.
 
 ### Bias stuck at half current after a slow ramp at a crossing corner
 
