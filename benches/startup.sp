@@ -24,6 +24,11 @@ Cx_slow inx_slow 0 3p
 Cr_slow inr_slow 0 3p
 Cflag_slow flag_slow 0 20f
 
+* The slow ramp spends its first tens of microseconds at a few tens of millivolts, where the
+* picoampere currents of the amplifier's stacked devices held ngspice to steps of nanoseconds.
+* Tolerances of 100 pA and 10 uV lie far below the 5% of about 250 nA that the bench judges.
+.option abstol=1e-10 vntol=1e-5
+
 .save i(Vprobe_fast) i(Vprobe_slow)
 .tran 100n 1.3m
 

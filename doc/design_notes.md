@@ -34,6 +34,8 @@ The gain-stage output rests near 0.63 V while the first output inverter tripped 
 
 One whole-converter run (the convert deck, 740 us simulated, every block at transistor level with the logic in d_cosim) took 60 s of CPU at tt on this machine, so about 80 s a simulated millisecond on one thread.
 
+With the amplifier of bleeders and cancel, the startup bench at the ff corners takes about 18 minutes a run, against about 1 minute at ss, because ngspice takes steps of a few nanoseconds through the slow ramp's first tens of microseconds, where the supply is a few tens of millivolts. Node voltages there are smooth, with no oscillation, and a schematic camp behaves the same. An rshunt of 1e12 ohm made it slower, and neither Gear integration nor a looser trtol helped, so the steps were limited by convergence at picoampere currents rather than by truncation error. The startup deck now sets abstol to 100 pA and vntol to 10 uV, and the ff_hot run takes 3.2 minutes with the same figures (0.372 against 0.375 us after the fast ramp, the slow ramp's 5% point equal to seven digits). The CI run before that change took 30 min 37 s. The crossing configuration that runs in CI holds only the corner where the bias and the comparator once failed (ss_cold_low_rc), and `make crossings` runs all four.
+
 ## Offset under mismatch was a lost polarity
 
 Two mismatch samples of the offset bench gave -57 and -6 fF for the positive polarity. Re-running one sample with mismatch in one block at a time (same draw) showed that it was no linear offset. After a toggle the integrator starts from zero and has 10 us to ramp above the comparator's threshold. The margin is 10 us x (dI_B - I_D + D) / 8 pF plus one edge, minus the comparator offset, where D is the amplifier's chopped DC differential current. At 50 fF that is about 15 mV, while D (6.3 nA sigma, 7.9 mV in 10 us) and the comparator offset (6.7 mV sigma) each took half of it, so the converter settled into wrong-sign pulses. The linear part, from block benches over 20 seeds, was 5.2 fF sigma from camp (sink mirrors and loads alike), 0.07 fF from idac and nothing measurable from the comparator.
