@@ -104,9 +104,9 @@ The first converter met the sign row at 3.99 CLK periods with no margin and miss
 project's own rows, because the margin after a toggle rested on an integrator reset and a 10 us
 ramp. The rules were rewritten and reviewed in three drafts against a behavioural walk (ideal
 switches, a 1.16 us charge transfer, comparator delay and offset, array mismatch and the
-amplifier's chopped DC current). The figures here are from single ``signoff sim`` runs at tt on
-2026-12-23 with the drawn amplifier extracted, and the row names are those of
-``signoff/vitra.toml``, which CI judges at every corner.
+amplifier's chopped DC current). The figures here are from the CI run of commit 81e1a10 on
+2026-12-23, with the drawn amplifier extracted, unless a make target is named. The row names are
+those of ``signoff/vitra.toml``, which CI judges at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -150,8 +150,8 @@ amplifier's chopped DC current). The figures here are from single ``signoff sim`
        holding the old polarity when dI_B exceeds I_D.
      - dI_B drawn 10% weaker; block rows for the amplifier's chopped current, the arrays' ratio
        and the comparator's delay.
-     - idac_ratio (10 samples, 0.865 to 0.916 over 30 seeds at tt), chop_current, cmp_delay;
-       sign_unequal; sign_small_mismatch.
+     - idac_ratio (10 samples, 0.884 to 0.910), chop_current (-4.08 to +3.90 nA, 10
+       samples), cmp_delay (41.1 ns worst, at ss_cold); sign_unequal; sign_small_mismatch.
    * - R14
      - medium
      - A pulse past its window's second edge leaves no edge before the inactive window's
@@ -179,8 +179,8 @@ amplifier's chopped DC current). The figures here are from single ``signoff sim`
      - None in the circuit: the amplifier's term would need ten times less chopped current than
        matching gives. The pulse is charge that the sensor delivered, and the rule for single
        readings skips it.
-     - ``make records``: samesign (+200 to +10, +200 to +50 and -200 to -10 fF); sign shows
-       -0.19 us after +200 to +10 fF at tt.
+     - ``make records``: samesign (+200 to +10, +200 to +50 and -200 to -10 fF), -0.34 us
+       and then +0.29 us after +200 to +10 fF.
    * - R18
      - serious
      - A pulse over 10 us takes its window's second edge, so the next pulse is about one edge

@@ -24,27 +24,27 @@ The logic reads the comparator at every rising CLK edge, in the sense of the pol
 
 ## Results
 
-The figures are from the `signoff run signoff/vitra.toml` that `.ci/run` made on a clean clone of commit 21d6a2c on 2026-12-23 (28 min 44 s on 8 cores, with two other simulations running beside it). It ended SIGNOFF OPEN: everything that failed is in signoff/pending. "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench.
+The figures are from the `signoff run signoff/vitra.toml` that `.ci/run` made on a clean clone of commit 81e1a10 on 2026-12-23, which took 25 min 12 s on 8 cores. It ended SIGNOFF OPEN: everything that failed is in signoff/pending. "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.95 us | 8.01 us | 7.92 us | extracted | convert |
-| nonlinearity, 9 points | 1 %FS | 0.25 %FS | 0.39 %FS | 0.18 %FS | extracted | linearity |
+| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.95 us | 8.01 us | 7.93 us | extracted | convert |
+| nonlinearity, 9 points | 1 %FS | 0.37 %FS | 0.49 %FS | 0.28 %FS | extracted | linearity |
 | sign detection latency, 10 to 200 fF at 4 edge phases | 4 periods | 2.49 | 2.49 | 2.49 | extracted | sign |
-| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -11.3 to +9.4 fF | | | extracted | offset |
-| full-scale drift, 0 to 70 C | 2 % | 0.21 % | | | extracted | drift |
-| CMFB phase margin | 50 deg | 70.7 deg | 69.7 deg | 68.4 deg | extracted | cmfb |
-| supply power | 36 uW | 13.2 uW | | | extracted | power |
-| bias start-up, 1 us and 1 ms ramps | 100 us | 0.44 us | 0.87 us | 0.38 us | extracted | startup |
+| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -7.4 to +6.7 fF | | | extracted | offset |
+| full-scale drift, 0 to 70 C | 2 % | 0.25 % | | | extracted | drift |
+| CMFB phase margin | 50 deg | 58.6 deg | 59.2 deg | 54.7 deg | extracted | cmfb |
+| supply power | 36 uW | 12.0 uW | | | extracted | power |
+| bias start-up, 1 us and 1 ms ramps | 100 us | 0.27 us | 0.86 us | 0.37 us | extracted | startup |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | logic |
 | sign change between unequal magnitudes (own row) | 4 periods | 2.49 | 2.49 | 2.49 | extracted | sign_unequal |
 | +-10 fF sign changes, every one of 5 samples (own row) | 4 periods | 2.49 | | | extracted | sign_small |
-| chopped DC current of the amplifier, mean +- 3 sigma, 10 samples (own row) | +-5 nA | -5.99 to +7.16 nA, missed | | | extracted | chop_current |
-| input-loop phase margin, gx and gr (own row) | 45 deg | 70.1 deg | 70.2 deg | 70.1 deg | extracted | input_loop |
+| chopped DC current of the amplifier, mean +- 3 sigma, 10 samples (own row) | +-5 nA | -4.08 to +3.90 nA | | | extracted | chop_current |
+| input-loop phase margin, gx and gr (own row) | 45 deg | 66.4 deg | 65.8 deg | 67.6 deg | extracted | input_loop |
 | dI_B against I_D at code 10, every one of 10 samples (own row) | 0.85 to 0.95 | 0.884 to 0.910 | | | schematic | idac_ratio |
 | comparator delay, 10 mV/us ramp (own row) | 60 ns | 25.4 ns | 41.1 ns | 17.6 ns | schematic | cmp_delay |
 
-The same run passed signoff/camp.toml (zero DRC errors, LVS match, CMFB phase margin on the extracted amplifier, the planted layout fault caught) and signoff/vitra_crossings.toml, which holds the bias start-up and the comparator delay at the four corners where the specification's ranges cross (worst 0.87 us and 41.1 ns at ss_cold). Resolution, the model's gain agreement and the flow are not built yet. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts, at 7.95 to 8.01 us and 2.53 to 2.54 us (`make records`, doc/records, tt).
+The same run passed signoff/camp.toml (zero DRC errors, LVS match of 213 devices, CMFB phase margin on the extracted amplifier, the planted layout fault caught) and signoff/vitra_crossings.toml, which holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors, where both once failed (0.39 us and 35.9 ns). `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. Resolution, the model's gain agreement and the flow are not built yet. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts, at 7.96 to 7.99 us and 2.52 us (`make records`, doc/records, tt).
 
 ## Ports
 

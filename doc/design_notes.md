@@ -89,7 +89,7 @@ Doubling the gain stage's current (1 uA) and taking the second stage to 750 nA g
 
 ### Redrawn amplifier
 
-The amplifier of the third chopped-current attempt was drawn again with layout/camp.py in the same style (common-centroid mirror, sink and source arrays, CMFB tails in the order tpx tnr tnx tpr, bleeders mirrored about their diode, ABBA loads). The delay and cancel lines were given the chop lines' treatment: they run at the top of their channel above a supply track, between vss shields, left of every node ahead of the chopper. Every pair of nets ahead of the chopper sees the same coupling to each of chop, chopb, chopt, cancel and the delay nodes within 0.026 fF (extracted netlist of `signoff run signoff/camp.toml`). The cell passes that run with 213 devices at 111,366 um2. Its nominal offset is -1.03 and +0.97 fF for the two polarities against -0.29 and +0.27 fF on the schematic, with an intercept of +0.03 fF, and one extra supply track above the switched nets did not change it. The cause was not found, and the wiring capacitance on gx and gr (about 0.33 pF each) is one unchecked candidate. It is well inside the offset row.
+The amplifier of the third chopped-current attempt was drawn again with layout/camp.py in the same style (common-centroid mirror, sink and source arrays, CMFB tails in the order tpx tnr tnx tpr, bleeders mirrored about their diode, ABBA loads). The delay and cancel lines were given the chop lines' treatment: they run at the top of their channel above a supply track, between vss shields, left of every node ahead of the chopper. Every pair of nets ahead of the chopper sees the same coupling to each of chop, chopb, chopt, cancel and the delay nodes within 0.026 fF (extracted netlist of `signoff run signoff/camp.toml`). The cell passes that run with 213 devices at 111,366 um2. Its nominal offset is -1.03 and +0.97 fF for the two polarities against -0.29 and +0.27 fF on the schematic, with an intercept of +0.03 fF, and one extra supply track above the switched nets did not change it. The cause was not found, and the wiring capacitance on gx and gr (about 0.33 pF each) is one unchecked candidate. It is well inside the offset row. By estimate each 0.1% of mismatch between the two cancel capacitors gives about 1 fF of offset, and whether the kit's MIM model carries mismatch was not checked.
 
 ### Bias stuck at half current after a slow ramp at a crossing corner
 
