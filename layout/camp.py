@@ -351,16 +351,28 @@ MIRROR_UNITS = {
     "dx": ("dx", "gx", ["XMX14", "XMX15"]),
     "dr": ("dr", "gr", ["XMR14", "XMR15"]),
 }
-taken = {key: 0 for key in MIRROR_UNITS}
-mirror_rows = []
-for line in CENTROID:
-    units = [dummy("vss", MIRROR_W, MIRROR_L)]
-    for key in line.split():
-        drain, gate, names = MIRROR_UNITS[key]
-        units.append(stack(names[taken[key]], drain, gate, "vss", 3, MIRROR_W, MIRROR_L))
-        taken[key] += 1
-    units.append(dummy("vss", MIRROR_W, MIRROR_L))
-    mirror_rows.append(row(units))
+
+
+def array_rows(pattern, names, unit_at, rail, w, l):
+    """One row a pattern line, each key taking the next of its instance names, with a dummy
+    at both ends."""
+    taken = {key: 0 for key in names}
+    rows = []
+    for line in pattern:
+        units = [dummy(rail, w, l)]
+        for key in line.split():
+            units.append(unit_at(key, names[key][taken[key]]))
+            taken[key] += 1
+        units.append(dummy(rail, w, l))
+        rows.append(row(units))
+    return rows
+
+
+mirror_rows = array_rows(
+    CENTROID, {key: names for key, (_, _, names) in MIRROR_UNITS.items()},
+    lambda key, name: stack(name, MIRROR_UNITS[key][0], MIRROR_UNITS[key][1], "vss", 3,
+                            MIRROR_W, MIRROR_L),
+    "vss", MIRROR_W, MIRROR_L)
 
 # CMFB tails take one unit from each input side, each tail's two units mirrored
 TAILS = "tpx tnr tnx tpr"
@@ -411,16 +423,10 @@ SOURCE_NAMES = {
     "gr": ["XMR1", "XMR2", "XMR3", "XMR4"],
     "vb": ["XMB5"], "pbias": ["XMB4"], "vc": ["XMB8"], "vbleed": ["XMB15"],
 }
-taken = {key: 0 for key in SOURCE_NAMES}
-source_rows = []
-for line in SOURCES:
-    units = [dummy("vdd", SOURCE_W, SOURCE_L)]
-    for drain in line.split():
-        units.append(stack(SOURCE_NAMES[drain][taken[drain]], drain, "pbias", "vdd", 6,
-                           SOURCE_W, SOURCE_L))
-        taken[drain] += 1
-    units.append(dummy("vdd", SOURCE_W, SOURCE_L))
-    source_rows.append(row(units))
+source_rows = array_rows(
+    SOURCES, SOURCE_NAMES,
+    lambda drain, name: stack(name, drain, "pbias", "vdd", 6, SOURCE_W, SOURCE_L),
+    "vdd", SOURCE_W, SOURCE_L)
 
 # loads interdigitated ABBA
 pmos_loads = row([dummy("vdd", LOAD_W, LOAD_L)] + [
