@@ -34,7 +34,7 @@ The gain-stage output rests near 0.63 V while the first output inverter tripped 
 
 One whole-converter run (the convert deck, 740 us simulated, every block at transistor level with the logic in d_cosim) took 60 s of CPU at tt on this machine, so about 80 s a simulated millisecond on one thread.
 
-With the amplifier of bleeders and cancel, the startup bench at the ff corners takes about 18 minutes a run, against about 1 minute at ss, because ngspice takes steps of a few nanoseconds through the slow ramp's first tens of microseconds, where the supply is a few tens of millivolts. Node voltages there are smooth, with no oscillation, and a schematic camp behaves the same. An rshunt of 1e12 ohm made it slower, and neither Gear integration nor a looser trtol helped, so the steps were limited by convergence at picoampere currents rather than by truncation error. The startup deck now sets abstol to 100 pA and vntol to 10 uV, and the ff_hot run takes 3.2 minutes with the same figures (0.372 against 0.375 us after the fast ramp, the slow ramp's 5% point equal to seven digits). The CI run before that change took 30 min 37 s. The crossing configuration that runs in CI holds only the corner where the bias and the comparator once failed (ss_cold_low_rc), and `make crossings` runs all four.
+With the amplifier of bleeders and cancel, the startup bench at the ff corners takes about 18 minutes a run, against about 1 minute at ss, because ngspice takes steps of a few nanoseconds through the slow ramp's first tens of microseconds, where the supply is a few tens of millivolts. Node voltages there are smooth, with no oscillation, and a schematic camp behaves the same. An rshunt of 1e12 ohm made it slower, and neither Gear integration nor a looser trtol helped, so the steps were limited by convergence at picoampere currents rather than by truncation error. The startup deck now sets abstol to 100 pA and vntol to 10 uV, and the ff_hot run takes 3.2 minutes with the same figures (one `signoff sim` run of startup at ff_hot, extracted, 0.372 against 0.375 us after the fast ramp in the CI run before, the slow ramp's 5% point equal to seven digits). The CI run before that change took 30 min 37 s. The crossing configuration that runs in CI holds only the corner where the bias and the comparator once failed (ss_cold_low_rc), and `make crossings` runs all four.
 
 ## Offset under mismatch was a lost polarity
 
@@ -85,12 +85,12 @@ D falls mainly with bias current, and the falling edge sets how low the bias can
 
 The new cmp_delay row (benches/cmp_delay.sp) missed at its first run: 56.9 ns rising and 60.5 ns falling at tt, 68.3 and 72.3 ns at ss_cold, against 60 ns at every corner. On a slow ramp the comparator stays linear until it trips, so its delay is the sum of its stages' time constants. Probing each stage against its static value at the trip point gave about 9 ns for the preamp, 6 ns for the second stage, 42 ns for the gain stage and 10 ns for the inverters at tt. The gain node's time constant is its capacitance times the stage's output resistance.
 
-Doubling the gain stage's current (1 uA) and taking the second stage to 750 nA gave 41.7 ns at tt and 52.4 ns at ss_cold, but 71.2 ns at ss_cold_low_rc in `make crossings`, and it raised the comparator's current by about 1.7 uA, because the gain stage's fold and output branches follow its tail. Shortening the gain stage's mirrors and sinks to L = 0.15 lowers the gain node's resistance with no current, and the gain stage went back to 500 nA. The second stage stays at 750 nA. The delay is now 25.4 ns at tt and 41.1 ns at ss_cold, at 2.93 uA for the comparator at tt (cmp_delay, `signoff sim` at tt, and `make crossings`). The systematic offset went from 0.1 to 0.55 mV, and a scratch run of the same deck with a +-30 mV sweep over 20 mismatch seeds gave 6.5 mV sigma, as before.
+Doubling the gain stage's current (1 uA) and taking the second stage to 750 nA gave 41.7 ns at tt and 52.4 ns at ss_cold, but 71.2 ns at ss_cold_low_rc in `make crossings`, and it raised the comparator's current by about 1.7 uA, because the gain stage's fold and output branches follow its tail. Shortening the gain stage's mirrors and sinks to L = 0.15 lowers the gain node's resistance with no current, and the gain stage went back to 500 nA. The second stage stays at 750 nA. The delay is now 25.4 ns at tt and 41.1 ns at ss_cold, at 2.93 uA for the comparator at tt (schematic; cmp_delay, `signoff sim` at tt, and `make crossings`). The systematic offset went from 0.1 to 0.55 mV, and a scratch run of the same deck with a +-30 mV sweep over 20 mismatch seeds gave 6.5 mV sigma, as before.
 
 ### Redrawn amplifier
 
-The amplifier of the third chopped-current attempt was drawn again with layout/camp.py in the same style (common-centroid mirror, sink and source arrays, CMFB tails in the order tpx tnr tnx tpr, bleeders mirrored about their diode, ABBA loads). The delay and cancel lines were given the chop lines' treatment: they run at the top of their channel above a supply track, between vss shields, left of every node ahead of the chopper. Every pair of nets ahead of the chopper sees the same coupling to each of chop, chopb, chopt, cancel and the delay nodes within 0.026 fF (extracted netlist of `signoff run signoff/camp.toml`). The cell passes that run with 213 devices at 111,366 um2. Its nominal offset is -1.03 and +0.97 fF for the two polarities against -0.29 and +0.27 fF on the schematic, with an intercept of +0.03 fF, and one extra supply track above the switched nets did not change it. The cause was not found, and the wiring capacitance on gx and gr (about 0.33 pF each) is one unchecked candidate. It is well inside the offset row. By estimate each 0.1% of mismatch between the two cancel capacitors gives about 1 fF of offset, and whether the kit's MIM model carries mismatch was not checked.
+The amplifier of the third chopped-current attempt was drawn again with layout/camp.py in the same style (common-centroid mirror, sink and source arrays, CMFB tails in the order tpx tnr tnx tpr, bleeders mirrored about their diode, ABBA loads). The delay and cancel lines were given the chop lines' treatment: they run at the top of their channel above a supply track, between vss shields, left of every node ahead of the chopper. Every pair of nets ahead of the chopper sees the same coupling to each of chop, chopb, chopt, cancel and the delay nodes within 0.026 fF (extracted netlist of `signoff run signoff/camp.toml`). The cell passes that run with 213 devices at 111,366 um2. Its nominal offset is -1.03 and +0.97 fF for the two polarities (offset bench, one `signoff sim` run at tt without mismatch, extracted) against -0.29 and +0.27 fF on the schematic, with an intercept of +0.03 fF, and one extra supply track above the switched nets did not change it. The cause was not found, and the wiring capacitance on gx and gr (about 0.33 pF each) is one unchecked candidate. It is well inside the offset row. By estimate each 0.1% of mismatch between the two cancel capacitors gives about 1 fF of offset, and whether the kit's MIM model carries mismatch was not checked.
 
 ### Bias stuck at half current after a slow ramp at a crossing corner
 
-At ss, 1.62 V, 0 C with low resistors and capacitors (ss_cold_low_rc, `make crossings`), the bias after the 1 ms supply ramp settled at 124 nA, against 271 nA after the 1 us ramp. The start-up device XMS1 was still on and held gp at n1. At that corner n1 sits near 0.52 V, where the standard-Vt release device XMS2 sinks less than the three-device pull-up sources, so kick stayed high and the cell found a second operating point. The bench missed it, because it judged each ramp against its own final current. XMS2 is now an nfet_01v8_lvt of the same size, and both ramps end at 271 nA there (scratch runs at ss_cold, ss_cold_low_rc, ff_hot_low and ff_hot_high_rc, then `make crossings`). The startup bench now judges both ramps against the larger of the two final currents, so a ramp that ends at a lower operating point gives no figure and fails. It fails that way on the old cell at ss_cold_low_rc.
+At ss, 1.62 V, 0 C with low resistors and capacitors (ss_cold_low_rc, `make crossings`), the bias after the 1 ms supply ramp settled at 124 nA, against 271 nA after the 1 us ramp. The start-up device XMS1 was still on and held gp at n1. At that corner n1 sits near 0.52 V, where the standard-Vt release device XMS2 sinks less than the three-device pull-up sources, so kick stayed high and the cell found a second operating point. The bench missed it, because it judged each ramp against its own final current. XMS2 is now an nfet_01v8_lvt of the same size, and both ramps end at 271 nA there (scratch runs at ss_cold, ss_cold_low_rc, ff_hot_low and ff_hot_high_rc, then `make crossings`, both with the extracted amplifier). The startup bench now judges both ramps against the larger of the two final currents, so a ramp that ends at a lower operating point gives no figure and fails. It fails that way on the old cell at ss_cold_low_rc.
