@@ -24,7 +24,7 @@ The logic reads the comparator at every rising CLK edge, in the sense of the pol
 
 ## Results
 
-The figures are from the `signoff run signoff/vitra.toml` that `.ci/run` made on a clean clone of commit 81e1a10 on 2026-12-23, which took 25 min 12 s on 8 cores. It ended SIGNOFF OPEN: everything that failed is in signoff/pending. "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench.
+The figures are from the `signoff run signoff/vitra.toml` that `.ci/run` made on a clean clone of commit 81e1a10 on 2026-12-23, which took 25 min 12 s on 8 cores. The run of commit 416ac49, whose layout script draws the same GDS, gave the same figures in 23 min 22 s. It ended SIGNOFF OPEN: everything that failed is in signoff/pending. "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
