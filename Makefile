@@ -6,7 +6,7 @@ COSIM := build/cosim/vitra_ctrl.so
 RTL := rtl/vitra_cosim.sv rtl/vitra_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all cosim layout test unit signoff logic records crossings clean
+.PHONY: all cosim layout test unit signoff logic flow records model-records plots crossings clean
 
 all: cosim layout
 
@@ -32,6 +32,10 @@ logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/vitra_ctrl_tb benches/vitra_ctrl_tb.sv rtl/vitra_ctrl.sv
 	vvp -n build/logic/vitra_ctrl_tb
+
+# stock OpenROAD flow of the logic into build/flow
+flow:
+	bash flow/run.sh
 
 unit:
 	python3 -m pytest -q tests
@@ -64,6 +68,21 @@ record-%: $(COSIM) layout
 	-signoff sim signoff/vitra.toml $(ARGS) --corner tt -j 1 --out build/records/$* > doc/records/$*_tt.txt 2>&1
 	for log in build/records/$*/spec/*/tt/post.log; do if [ -f $$log ]; then cat $$log; fi; done >> doc/records/$*_tt.txt
 	$(if $(filter $*,$(LISTED)),-python3 scripts/figures.py listing build/records/$*/spec/$*/tt/pwm.txt >> doc/records/$*_tt.txt 2>&1)
+
+# The model's long records at every corner, each corner's listing in full
+MODEL_RECORDS := model_transfer model_codes
+
+model-records: $(addprefix model-record-,$(MODEL_RECORDS))
+
+model-record-%: layout
+	mkdir -p doc/records
+	-signoff sim signoff/vitra.toml $* --corner tt,ss_cold,ff_hot -j 1 --out build/records/$* > doc/records/$*.txt 2>&1
+	for corner in tt ss_cold ff_hot; do echo "# $$corner"; cat build/records/$*/spec/$*/$$corner/command.log 2>/dev/null || echo "no listing"; done >> doc/records/$*.txt
+
+# datasheet plots from doc/records and the last signoff run of signoff/vitra.toml
+plots:
+	python3 scripts/plots.py
+	$(PYTHON_EXE) layout/camp_png.py build/layout/camp.gds doc/camp_layout.png
 
 # Each block's shortest benches and the convert bench where the specification's ranges cross
 CROSSING_BENCHES := startup cmfb input_loop chop_current idac_ratio cmp_delay convert

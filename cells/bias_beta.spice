@@ -23,9 +23,10 @@ XR4 r34 vss vss sky130_fd_pr__res_high_po w=0.35 l=70
 
 * start-up
 XMS1 gp kick n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ pulls the PMOS gate down while off
-* With a standard-Vt release device the slow ramp at ss, 0 C and low resistors stopped at half
-* the current, n1 too low to pull kick down against the pull-up. An lvt device releases well
-* below any corner's n1.
+* A standard-Vt release device once left the slow ramp at ss, 0 C and low resistors at half
+* the current, with n1 too low to pull kick down against the pull-up. The start-up deck now
+* runs with tighter tolerances and no longer shows that state, but an lvt device releases
+* well below any corner's n1 either way.
 XMS2 kick n1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ releases once n1 is up
 XMS3A kick vss pu1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak pull-up, three in series
 XMS3B pu1 vss pu2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -4,34 +4,48 @@
 
 * bias and tails, 250 nA units
 XMB    ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ unit diode, long L
-XMT1a  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 750 nA
-XMT1b  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 750 nA
-XMT1c  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 750 nA
-XMT2a  tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage 750 nA
-XMT2b  tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage 750 nA
-XMT2c  tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage 750 nA
+XMT1a  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1b  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1c  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1d  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1e  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1f  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1g  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1h  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1i  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1j  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1k  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1l  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1m  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1n  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT1o  tail1 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ preamp tail 3.75 uA
+XMT2a  tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage 500 nA
+XMT2b  tail2 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ second stage 500 nA
 XMT3a  tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain stage 500 nA
 XMT3b  tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gain stage 500 nA
 
 * preamp
-XM1a   pre_n inp tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 um2 for matching
-XM1b   pre_p inn tail1 vss sky130_fd_pr__nfet_01v8 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 12 um2 for matching
-XML1a  pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
-XML1b  pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
-XML1c  pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
-XML1d  pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
-XMX1a  pre_n pre_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
-XMX1b  pre_p pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
+* The preamp sets the noise. Its pair runs in weak inversion, and its long-L loads have a
+* low gm, so they add little. Its output pole, about 25 ns, is most of the delay and filters
+* the noise, so a faster preamp would be noisier.
+XM1a   pre_n inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, lvt for low flicker
+XM1b   pre_p inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, lvt for low flicker
+XML1a  pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=3 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ diode load, low gm, lvt for headroom
+XML1b  pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=3 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ diode load, low gm, lvt for headroom
+XMX1a  pre_n pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pair, ratio 0.7, gain 19
+XMX1b  pre_p pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pair, ratio 0.7, gain 19
+* Each input also drives a capacitor to the opposite output, which cancels most of the
+* Miller part of the input capacitance (80 fF without them).
+XCN1a  inp pre_p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about the input device's gate-drain overlap
+XCN1b  inn pre_n sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about the input device's gate-drain overlap
 
 * second stage
-XM2a   mid_p pre_n tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on preamp
-XM2b   mid_n pre_p tail2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ light load on preamp
-XML2a  mid_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
-XML2b  mid_p mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
-XML2c  mid_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
-XML2d  mid_n mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ diode load, small cap
-XMX2a  mid_p mid_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
-XMX2b  mid_n mid_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
+XM2a   mid_p pre_n tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for tail headroom at ss
+XM2b   mid_n pre_p tail2 vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt for tail headroom at ss
+XML2a  mid_p mid_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode load
+XML2b  mid_n mid_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ diode load
+XMX2a  mid_p mid_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
+XMX2b  mid_n mid_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
 
 * gain stage, rail to rail at node gain
 * On a ramp the delay is the sum of the stages' time constants. The gain node's, its
@@ -41,15 +55,18 @@ XM3a   mirror_n mid_p tail3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145
 XM3b   mirror_p mid_n tail3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt for headroom
 XMM3a  mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input, short for speed
 XMM3b  mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input, short for speed
-XMU3a  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, gain 2
-XMU3b  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, gain 2
-XMF3a  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold to sink, gain 2
-XMF3b  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold to sink, gain 2
+XMU3a  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, gain 3
+XMU3b  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, gain 3
+XMU3c  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, gain 3
+XMF3a  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold to sink, gain 3
+XMF3b  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold to sink, gain 3
+XMF3c  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold to sink, gain 3
 XMS3   sink sink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink diode
 XMD3   gain sink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down, matches diode
 
 * output inverters
-* The first inverter trips near 0.65 V, where node gain rests at balance, to keep the systematic offset low.
+* The first inverter is skewed to trip near where node gain rests at balance, to keep the
+* systematic offset low.
 XMI1p  invert gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, low threshold
 XMI1n  invert gain vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong, low threshold
 XMI2p  out invert vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives logic input

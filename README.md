@@ -79,7 +79,7 @@ make
 make test
 ```
 
-`make` builds the control logic into the d_cosim library (Verilator through ngspice's vlnggen). `make test` runs the unit tests of the measurement scripts and then `signoff run` on every configuration in signoff/, side by side, printing the converter's verdict last. The project needs the `signoff` command, which is installed on the development machines. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `make records` runs the long records kept in doc/records. The CI script `.ci/run` installs what the build uses (make, g++ and Icarus Verilog from the distribution, numpy and pytest from PyPI) and runs both commands.
+`make` builds the control logic into the d_cosim library (Verilator through ngspice's vlnggen). `make test` runs the unit tests of the measurement scripts and then `signoff run` on every configuration in signoff/, side by side, printing the converter's verdict last. The project needs the `signoff` command, which is installed on the development machines. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `make records` runs the long records kept in doc/records, and `make model-records` the model's transfer curve over 41 points and its resolution against code at every corner. `make flow` runs the kit's stock OpenROAD flow on the control logic into build/flow, and `make plots` draws the datasheet's curves in doc/plots from the records and the last signoff run. The CI script `.ci/run` installs what the build uses (make, g++ and Icarus Verilog from the distribution, numpy, pytest and matplotlib from PyPI) and runs both commands. The model needs only numpy, so scipy is not installed.
 
 ## Layout of the repository
 
@@ -88,7 +88,9 @@ make test
 | cells/ | one SPICE subcircuit a block, and the top netlist vitra_duty.spice |
 | rtl/ | the control logic in SystemVerilog and its vector wrapper for d_cosim |
 | benches/ | ngspice decks, one a figure, the shared rig around the converter, and the logic testbench |
-| scripts/ | pulse-width extraction and bench figures |
+| scripts/ | pulse-width extraction, bench figures and the datasheet's plots |
+| model/ | the Python model of the converter, its block runs and their decks |
+| flow/ | the OpenROAD flow's configuration, constraints and script for the control logic |
 | tests/ | unit tests of the scripts, their input cases, and planted faults |
 | signoff/ | the configuration, the locked limits and the list of open items |
-| doc/ | design notes, the design review and recorded runs |
+| doc/ | the datasheet and its plots, design notes, the design review and recorded runs |

@@ -94,3 +94,23 @@ The amplifier of the third chopped-current attempt was drawn again with layout/c
 ### Bias stuck at half current after a slow ramp at a crossing corner
 
 At ss, 1.62 V, 0 C with low resistors and capacitors (ss_cold_low_rc, `make crossings`), the bias after the 1 ms supply ramp settled at 124 nA, against 271 nA after the 1 us ramp. The start-up device XMS1 was still on and held gp at n1. At that corner n1 sits near 0.52 V, where the standard-Vt release device XMS2 sinks less than the three-device pull-up sources, so kick stayed high and the cell found a second operating point. The bench missed it, because it judged each ramp against its own final current. XMS2 is now an nfet_01v8_lvt of the same size, and both ramps end at 271 nA there (scratch runs at ss_cold, ss_cold_low_rc, ff_hot_low and ff_hot_high_rc, then `make crossings`, both with the extracted amplifier). The startup bench now judges both ramps against the larger of the two final currents, so a ramp that ends at a lower operating point gives no figure and fails. It fails that way on the old cell at ss_cold_low_rc.
+
+## Model, flow and planted faults
+
+### Comparator noise dominated the resolution estimate
+
+The first run of the model (`signoff sim signoff/vitra.toml model`, extracted amplifier, schematic comparator) gave 1.96, 1.89 and 1.96 fF rms at tt, ss_cold and ff_hot against the 1 fF row. The comparator took 1.89, 1.83 and 1.87 fF of it, the amplifier 0.50, 0.45 and 0.57 fF and the DAC 0.17 fF. Every edge moves V_d by only 0.1 mV per fF, so a conversion of 1 fF is 0.4 mV at the comparator's input, and the comparator's threshold noise at two pulse ends 40 us apart was 0.59 mV rms (about 105 nV/rtHz to some 20 MHz at its gain node). Its preamp had a gain of about 4 on a node of about 10 fF, and the input-referred noise of such a stage over its own bandwidth is about kT over gain times capacitance, whatever its current.
+
+The comparator was redesigned for noise. The preamp's pair is now two nfet_01v8_lvt of w=20 l=0.5 in weak inversion on a 3.75 uA tail, with long-L lvt diode loads and a cross pair of ratio 0.7 (gain about 19), and two small MIM capacitors from each input to the opposite preamp output cancel most of the pair's Miller capacitance. The preamp's output pole (about 25 ns) now sets most of the delay and filters the noise. The second stage runs at 500 nA with lvt devices, and the gain stage's fold has three units. Scratch runs of the comparator alone (`signoff sim` of its delay and noise decks at tt, ss_cold, ff_hot and ss_cold_low_rc, schematic) gave 127, 128, 131 and 123 uV rms of sampled difference (about 32 nV/rtHz white), a resolution share of 0.34 to 0.36 fF, delays of 42.3, 49.1, 37.9 and 40.0 ns against 60 ns, no hysteresis, and 5.7, 4.4, 8.1 and 5.9 uA of supply against 2.9 uA before. The model then gave 0.64 fF rms at tt (`signoff sim signoff/vitra.toml model --corner tt`, extracted amplifier), with the comparator's share at 0.36 fF and the amplifier's at 0.50 fF.
+
+### A standard-Vt release device no longer fails the start-up row
+
+The first choice for the second planted circuit fault was the start-up slip that `make crossings` once found (XMS2 of standard Vt). Planted in a scratch copy, it passed the bias_startup row at ss_cold_low_rc: 0.39 us and 271 nA after both ramps (`signoff sim signoff/vitra_crossings.toml startup`). The half-current state was seen before the start-up deck got its 100 pA and 10 uV tolerances, and the present deck steps past it. Whether the state is real at that corner was not settled, so the lvt device stays, and the fault was not taken.
+
+### Model against the transistors
+
+The model takes the edge step at five dC from a run of the amplifier with its loads, I_D and dI_B against the node voltage from a DC sweep of the DAC, the integrator's capacitance from the transimpedance at 1 kHz in the noise run, and the comparator's delay from its delay deck. Its gain agreed with the two-point run of the whole converter within 0.43, 0.11 and 0.54% at tt, ss_cold and ff_hot on the first runs (`signoff sim signoff/vitra.toml model`, extracted amplifier, earlier comparator). The per-device noise of the noise run must add up to ngspice's total within 1%, and each of bias_beta's four res_high_po pieces is checked to make noise at 1 kHz, so a name that the parse misses or a silent resistor fails the bench. The thesis integrates the one-sided density between -1/2T and +1/2T, which counts it twice. The model integrates it from 1 Hz to 1/2T, which for white noise equals the exact variance S T / 2 of a window of length T.
+
+### Flow
+
+The stock flow on sky130_fd_sc_hd gives 46 cells and 10 flip-flops. The tree builder took the gates that see clk or cmp as data for macros and padded the comparator's data path with about 3.3 ns of delay buffers, which broke setup against the 5 ns bound on the crossings between the clk and cmp clocks. CTS_ARGS now carries -no_insertion_delay. The worst hold path (0.07 ns at the fast corner) runs from the clk port through the tree to the chop output, a clock used as data, and the repair cannot add hold buffers on a clock net, so it stays under the flow's 0.1 ns hold margin but above zero.

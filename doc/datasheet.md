@@ -1,0 +1,97 @@
+# vitra-duty datasheet
+
+vitra-duty reads a differential capacitive sensor (a MEMS accelerometer or pressure cell of 1 pF +- dC per side) and puts dC out as the width of a pulse on one digital pin. A microcontroller measures the pulse with a timer input and reads the sign from the half of the conversion that holds it. The IP runs on SKY130 at 1.62 to 1.98 V and 0 to 70 C, converts +-200 fF into +-8 us at the nominal code, and takes 12 uW at 1.8 V.
+
+Each figure below says whether it comes from the model, from the schematic, or from the extracted layout of the current amplifier with the other blocks as schematics, and which run made it. The resolution is an estimate from small-signal noise analysis (ngspice has no periodic noise analysis), and is labelled so wherever it appears.
+
+## How it works
+
+```
+            E (0 to 0.8 V, follows CLK)
+            |
+     C_x ===+=== C_r                      I_D, dI_B (y, db)
+            |                          +-------------------- idac <-- iref, code[4:0]
+  inx ------+------ inr                |
+   |                 |                 v
+ +-+-----------------+-+  outp  +-----------+      +-----+   cmp   +-------------+
+ | camp: common-gate   |========| integ     |=====>| cmp |-------->| vitra_ctrl  |--> pwm
+ | CA, SA1/SA1b, CMFB  |  outn  | 2 x 8 pF  |      +-----+         | logic       |
+ +---------------------+        +-----------+         ^            +-------------+
+     ^ ib_ca      ^ chop             ^ cs             | ib_cmp      ^ clk, rst_n
+     |            +------------------+----------------|-------------+ chop, cs, y, db
+ bias_beta ---------------------------------------------+
+```
+
+The excitation E steps the sensor's common electrode between 0 and 0.8 V after every CLK edge. The current amplifier (camp) holds both sensing nodes at about 0.46 V, takes in the charge of each edge, and passes half of the difference to the integrator through the chopper SA1, which runs at CLK. Every edge therefore adds 0.1 mV per fF to the integrator's differential voltage V_d, with the sign of dC. A conversion lasts two CLK periods (40 us at 50 kHz) and takes four edges.
+
+The discharge DAC (idac) steers two currents into the integrator: I_D (4 nA x code) and dI_B (0.9 of I_D). Outside the pulse they oppose each other and swap at every CLK edge, so they leave no net charge. During the pulse both discharge the integrator, and the pulse ends when the comparator (cmp) sees V_d cross its threshold. Charge balance over a conversion gives
+
+    tau = 2 dC V_E / I_D
+
+which is 8.0 us at 200 fF and code 10 (40 ns/fF). The gain depends only on V_E, the amplifier's mirror ratio and I_D against IREF, so process and temperature drop out to first order. The integrator is never reset in normal operation, so every pulse removes charge that the sensor delivered and the sum of the signed pulses is exact.
+
+The control logic reads the comparator at every rising CLK edge in the sense of its polarity POL. A charge on the other side toggles POL at once, and the pulse starts at that same edge if the window that opens is the new polarity's active window. A change of sign reaches the pin within 2.5 CLK periods.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | input | 50 kHz, 50% duty, CMOS levels |
+| rst_n | input | active low; release it while CLK is low, at least 1 us from a rising edge; assert it after any stop of CLK |
+| inx, inr | analog | sensing nodes of C_x and C_r, held near 0.46 V |
+| iref | analog | 128 nA reference current drawn out of the pin |
+| b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 nominal |
+| pwm | output | the pulse, for up to 10 pF |
+
+The sensor's common electrode is driven by the system with E: 0 to 0.8 V, high while CLK is high, changing 50 to 200 ns after each CLK edge so that the chopper has switched before the charge arrives.
+
+## Timing
+
+```
+ CLK    __|‾‾‾‾‾‾‾‾‾|_________|‾‾‾‾‾‾‾‾‾|_________|‾‾‾‾‾‾‾‾‾|_________|
+ E      ___|‾‾‾‾‾‾‾‾‾|_________|‾‾‾‾‾‾‾‾‾|_________|‾‾‾‾‾‾‾‾‾|________
+ CK2    __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+           <- CK2-high window -><- CK2-low window ->
+ pwm    ______________________|‾‾‾‾‾‾‾‾|_____________________________   dC > 0
+ pwm    __|‾‾‾‾‾‾‾‾|_____________________________|‾‾‾‾‾‾‾‾|__________   dC < 0
+```
+
+CK2 is CLK divided by two, and goes high at the first rising CLK edge after rst_n is released. Each conversion is one CK2-high window followed by one CK2-low window, each one CLK period long. CK2 is internal, so the microcontroller counts windows from the release of rst_n: the first whole CLK period after release is a CK2-high window. A pulse always starts at a rising CLK edge, the start of its window.
+
+| pulse in | meaning |
+|---|---|
+| a CK2-low window | dC > 0, width = gain x dC |
+| a CK2-high window | dC < 0, width = gain x abs(dC) |
+| the whole window | over-range; the integrator is reset in the first half of the next window |
+
+## Reading single conversions
+
+The mean of the signed pulses follows dC exactly, because every pulse removes charge that the sensor delivered. A single pulse, however, carries the edges that arrived since the last pulse ended, so some pulses do not give the magnitude. Read the magnitude from the fourth pulse after any of the events below, or from a mean over several conversions. From the fourth pulse on, single pulses are within about 2% of the settled width.
+
+| event | first pulses after it (tt) | record |
+|---|---|---|
+| reset | 3.44, 9.40, 7.88, 7.95 us at +200 fF | clockstop |
+| over-range, then -200 fF | +13.02 (old sign), -12.94, -5.91, -8.05 us | overrange |
+| new sign, +300 to -200 fF | -3.57, -9.36, -7.88, -7.95 us | overrange |
+| a step of more than about 100 fF toward a small value | +200 to +10 fF: -0.34 (other sign), +0.29, +0.40 us | samesign |
+| a pulse over 10 us | the next pulse is about one edge short | overrange |
+| a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
+
+Single conversions also ring after a change, because part of an edge's charge can arrive after a pulse has ended: from +70 to +100 fF the pulses were 3.35, 4.15, 3.85, 4.02, 3.93 and 3.98 us against a settled 3.96 us (points record). The records are the schematic-and-extracted runs of `make records` at tt, listed in doc/records.
+
+## Over-range
+
+Between 250 fF and about 390 fF at code 10 the pulse passes its window's second CLK edge. Single pulses then alternate around the right mean, and the gain follows dI_B (about 44 ns/fF) instead of I_D. A pulse that is still high when its window closes marks over-range, and fills the whole window on the pin. From about 390 fF every other conversion is over-range. The first pulses after a return into range follow the rule above.
+
+## Small dC
+
+Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs. The charge is kept, so the mean signed width still follows dC through zero with no dead band: -0.078, -0.001 and +0.078 us at -2, 0 and +2 fF (deadband record, tt).
+
+## Electrical characteristics
+
+CHARACTERISTICS
+
+## Curves
+
+PLOTS
