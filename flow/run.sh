@@ -19,6 +19,9 @@ export RTL_DIR=$(realpath -m "${RTL_DIR:-rtl}")
 
 # stock flow
 # make runs in the work folder because extraction writes a file into the current folder.
+# Under make test the outer make's flags and job server would reach the flow's own make,
+# which then builds its stages out of order, so they are cleared.
+unset MAKEFLAGS MFLAGS MAKELEVEL
 rm -rf "$work"
 mkdir -p "$work"
 cd "$work"
