@@ -114,3 +114,5 @@ The model takes the edge step at five dC from a run of the amplifier with its lo
 ### Flow
 
 The stock flow on sky130_fd_sc_hd gives 46 cells and 10 flip-flops. The tree builder took the gates that see clk or cmp as data for macros and padded the comparator's data path with about 3.3 ns of delay buffers, which broke setup against the 5 ns bound on the crossings between the clk and cmp clocks. CTS_ARGS now carries -no_insertion_delay. The worst hold path (0.07 ns at the fast corner) runs from the clk port through the tree to the chop output, a clock used as data, and the repair cannot add hold buffers on a clock net, so it stays under the flow's 0.1 ns hold margin but above zero.
+
+The first CI run with the flow bench (clean clone of ff213a1) failed all three flow rows: the flow's make stopped with "No rule to make target 2_1_floorplan.sdc". `make test` runs signoff under make with -k and -j, and the flags and job server reached ORFS's own make through MAKEFLAGS, which then built its stages out of order. flow/run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, and a run under an outer `make -k -j 3` then gave the same figures as a run from the shell (0 violations, 0.557 ns setup, 0.073 ns hold). The rest of that run's rows were met, with the resolution estimate at 0.616 to 0.671 fF (stretch row missed), in 1531 s.
