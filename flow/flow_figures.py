@@ -49,11 +49,11 @@ def figures(work, corners):
     if not corners:
         raise FlowError("no corner named")
     metrics = work / "logs" / "sky130hd" / "vitra_ctrl" / "base" / "5_2_route.json"
-    corners = [slacks(work / f"slack_{corner}.log") for corner in corners]
+    found = [slacks(work / f"slack_{corner}.log") for corner in corners]
     return [
         ("route_violations", violations(metrics)),
-        ("setup_slack_ns", min(corner["setup"] for corner in corners)),
-        ("hold_slack_ns", min(corner["hold"] for corner in corners)),
+        ("setup_slack_ns", min(slack["setup"] for slack in found)),
+        ("hold_slack_ns", min(slack["hold"] for slack in found)),
     ]
 
 

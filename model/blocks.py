@@ -48,11 +48,11 @@ def compose(deck, header, netlist, extra=(), params=None):
     lines += [f".include {path}" for path in extra]
     if not re.search(r"^\.control", body, re.M | re.I):
         raise SimulationError(f"{deck.name} has no .control section")
-    # one thread a run, as every bench of the project
-    body = re.sub(r"^(\.control)$", r"\1\nset num_threads=1", body, count=1, flags=re.M | re.I)
-    # placed after the deck's own values, which the last definition overrides
+    # parameters after the deck's own values, which the last definition overrides, and one
+    # thread a run, as every bench of the project
     settings = "".join(f".param {name}={value}\n" for name, value in (params or {}).items())
-    body = re.sub(r"^(\.control)$", lambda match: settings + match.group(1), body, count=1, flags=re.M | re.I)
+    body = re.sub(r"^(\.control)$", lambda match: f"{settings}{match.group(1)}\nset num_threads=1", body,
+                  count=1, flags=re.M | re.I)
     lines.append(body)
     return "\n".join(lines) + "\n"
 

@@ -82,8 +82,9 @@ class Model:
         """
         charge = EDGES * self.edge_charge(dc_ff)
         tau = abs(charge) / (2 * self.dac(self.p.common_mode)[0])
+        ramp = self.ramp()
         for _ in range(20):
-            start = self.ramp() * tau
+            start = ramp * tau
             i_d, di_b = self.dac(self.p.common_mode - start / 4)
             tau = abs(charge) / (2 * i_d)
         if tau > T_CLOCK / 2:
