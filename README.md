@@ -44,7 +44,7 @@ The figures are from the `signoff run signoff/vitra.toml` that `.ci/run` made on
 | dI_B against I_D at code 10, every one of 10 samples (own row) | 0.85 to 0.95 | 0.884 to 0.910 | | | schematic | idac_ratio |
 | comparator delay, 10 mV/us ramp (own row) | 60 ns | 25.4 ns | 41.1 ns | 17.6 ns | schematic | cmp_delay |
 
-The same run passed signoff/camp.toml (zero DRC errors, LVS match of 213 devices, CMFB phase margin on the extracted amplifier, the planted layout fault caught) and signoff/vitra_crossings.toml, which holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors, where both once failed (0.39 us and 35.9 ns). `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. Resolution, the model's gain agreement and the flow are not built yet. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts, at 7.96 to 7.99 us and 2.52 us (`make records`, doc/records, tt).
+The same run passed signoff/camp.toml (zero DRC errors, LVS match of 213 devices, CMFB phase margin on the extracted amplifier, the planted layout fault caught) and signoff/vitra_crossings.toml, which holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors, where both once failed (0.39 us and 35.9 ns). `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. The table above predates the model, the flow and the low-noise comparator. The CI run of commit bf546b7 on a clean clone (2054 s, while other simulations shared the cores) ended SIGNOFF PASS on all three configurations. In it the model's resolution estimate was 0.630, 0.616 and 0.671 fF rms at tt, ss_cold and ff_hot (model; the 0.5 fF stretch row is missed), the model's gain agreed with the transistors within 0.62, 0.13 and 0.80%, the full-scale pulse was 7.95, 8.01 and 7.93 us (extracted), the comparator delay 42.3, 49.1 and 37.9 ns (schematic), the supply power 16.6 uW at tt (extracted), and the flow gave 0 route violations, 0.557 ns setup and 0.073 ns hold slack. doc/datasheet.md is the user's description; its characteristics table is still open. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts, at 7.96 to 7.99 us and 2.52 us (`make records`, doc/records, tt).
 
 ## Ports
 

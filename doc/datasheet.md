@@ -1,6 +1,6 @@
 # vitra-duty datasheet
 
-vitra-duty reads a differential capacitive sensor (a MEMS accelerometer or pressure cell of 1 pF +- dC per side) and puts dC out as the width of a pulse on one digital pin. A microcontroller measures the pulse with a timer input and reads the sign from the half of the conversion that holds it. The IP runs on SKY130 at 1.62 to 1.98 V and 0 to 70 C, converts +-200 fF into +-8 us at the nominal code, and takes 12 uW at 1.8 V.
+vitra-duty reads a differential capacitive sensor (a MEMS accelerometer or pressure cell of 1 pF +- dC per side) and puts dC out as the width of a pulse on one digital pin. A microcontroller measures the pulse with a timer input and reads the sign from the half of the conversion that holds it. The IP runs on SKY130 at 1.62 to 1.98 V and 0 to 70 C, converts +-200 fF into +-8 us at the nominal code, and takes 16.6 uW at 1.8 V and 27 C (power row of the CI run of commit bf546b7, extracted current amplifier).
 
 Each figure below says whether it comes from the model, from the schematic, or from the extracted layout of the current amplifier with the other blocks as schematics, and which run made it. The resolution is an estimate from small-signal noise analysis (ngspice has no periodic noise analysis), and is labelled so wherever it appears.
 
@@ -78,7 +78,7 @@ The mean of the signed pulses follows dC exactly, because every pulse removes ch
 | a pulse over 10 us | the next pulse is about one edge short | overrange |
 | a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Single conversions also ring after a change, because part of an edge's charge can arrive after a pulse has ended: from +70 to +100 fF the pulses were 3.35, 4.15, 3.85, 4.02, 3.93 and 3.98 us against a settled 3.96 us (points record). The records are the schematic-and-extracted runs of `make records` at tt, listed in doc/records.
+Single conversions also ring after a change, because part of an edge's charge can arrive after a pulse has ended: from +70 to +100 fF the pulses were 3.35, 4.15, 3.85, 4.02, 3.93 and 3.98 us against a settled 3.96 us (points record). The records are the runs of `make records` at tt (extracted current amplifier, other blocks schematic) listed in doc/records. They were made with the comparator that preceded the present low-noise one, and have not been run again since.
 
 ## Over-range
 
