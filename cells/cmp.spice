@@ -26,14 +26,14 @@ XMT3b  tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 
 * preamp
 * The preamp sets the noise. Its pair runs in weak inversion, and its long-L loads have a
-* low gm, so they add little. Its output pole, about 25 ns, is most of the delay and filters
+* low gm, so they add little. Its output pole, about 24 ns, is most of the delay and filters
 * the noise, so a faster preamp would be noisier.
 XM1a   pre_n inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, lvt for low flicker
 XM1b   pre_p inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, lvt for low flicker
 XML1a  pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=3 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ diode load, low gm, lvt for headroom
 XML1b  pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=3 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ diode load, low gm, lvt for headroom
-XMX1a  pre_n pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pair, ratio 0.7, gain 19
-XMX1b  pre_p pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cross pair, ratio 0.7, gain 19
+XMX1a  pre_n pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ cross pair, ratio 0.68, gain 17
+XMX1b  pre_p pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ cross pair, ratio 0.68, gain 17
 * Each input also drives a capacitor to the opposite output, which cancels most of the
 * Miller part of the input capacitance (80 fF without them).
 XCN1a  inp pre_p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about the input device's gate-drain overlap
@@ -48,21 +48,21 @@ XMX2a  mid_p mid_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0
 XMX2b  mid_n mid_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ cross pair, ratio 1/2
 
 * gain stage, rail to rail at node gain
-* On a ramp the delay is the sum of the stages' time constants. The gain node's, its
-* capacitance times the output resistance, took 40 of 57 ns with L = 0.5 mirrors, so the
-* mirrors and sinks are short: less gain at the node, and a faster one.
+* On a ramp the delay is the sum of the stages' time constants. The PMOS mirrors are short to
+* keep the output resistance, and so the time constant, of node gain low. A mirror error must
+* be made up by the pair, so the mirrors are wide and the sink long: with minimum devices the
+* error reached 60% rms, left the pair almost fully steered at the trip point, and tripled
+* the delay in some mismatch samples.
 XM3a   mirror_n mid_p tail3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt for headroom
 XM3b   mirror_p mid_n tail3 vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ lvt for headroom
-XMM3a  mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input, short for speed
-XMM3b  mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ mirror input, short for speed
-XMU3a  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, gain 3
-XMU3b  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, gain 3
-XMU3c  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up, gain 3
-XMF3a  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold to sink, gain 3
-XMF3b  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold to sink, gain 3
-XMF3c  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fold to sink, gain 3
-XMS3   sink sink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sink diode
-XMD3   gain sink vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-down, matches diode
+XMM3a  mirror_n mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input, short for speed
+XMM3b  mirror_p mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror input, short for speed
+XMU3a  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, gain 2
+XMU3b  gain mirror_n vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-up, gain 2
+XMF3a  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold to sink, gain 2
+XMF3b  sink mirror_p vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fold to sink, gain 2
+XMS3   sink sink vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ sink diode, long for matching
+XMD3   gain sink vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pull-down, matches diode
 
 * output inverters
 * The first inverter is skewed to trip near where node gain rests at balance, to keep the

@@ -201,6 +201,18 @@ def gain_error(model_gain, transistor_gain):
     return abs(model_gain - transistor_gain) / transistor_gain * 100
 
 
+def cmfb_held(capacitance, reference, tolerance=0.05):
+    """Whether the CMFB still holds the nodes at a code, from the node capacitance of its noise run.
+
+    The DAC's I_D + dI_B always flows into the nodes, and the CMFB must take it. Past its range
+    the common mode runs towards vdd, devices on the nodes leave saturation, and the capacitance
+    seen at 1 kHz grows far beyond the integrator's (15.6 pF against 9.1 pF at ss_cold, code 27).
+    """
+    if not (capacitance > 0 and reference > 0):
+        raise ValueError(f"node capacitances {capacitance} and {reference} can't be compared")
+    return abs(capacitance / reference - 1) <= tolerance
+
+
 def figures(model):
     resolution, parts = model.resolution()
     i_d, di_b = model.dac(model.p.common_mode)
@@ -242,10 +254,15 @@ def main(argv=None):
         else:
             rows = []
             shared = {}
+            reference = None
             for code in range(1, 32):
+                parameters = characterise(code=code, shared=shared)
+                reference = reference or parameters.capacitance
                 # the span whose full-scale pulse is 8 us, as at code 10 and 200 fF
-                model = Model(characterise(code=code, shared=shared), span_ff=min(FULL_SCALE_FF, 20.0 * code))
-                rows += [("code", code), ("gain_ns_per_ff", model.gain()), ("resolution_ff", model.resolution()[0])]
+                model = Model(parameters, span_ff=min(FULL_SCALE_FF, 20.0 * code))
+                rows += [("code", code), ("common_mode_v", parameters.common_mode),
+                         ("cmfb_held", int(cmfb_held(parameters.capacitance, reference))),
+                         ("gain_ns_per_ff", model.gain()), ("resolution_ff", model.resolution()[0])]
     except (SimulationError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

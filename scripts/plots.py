@@ -76,8 +76,15 @@ def resolution(records, out):
     groups = listing_by_corner(records / "model_codes.txt")
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
-        axis.plot(groups[corner]["code"], groups[corner]["resolution_ff"], "o-", color=COLORS[corner],
-                  markersize=3, label=corner)
+        code = np.array(groups[corner]["code"])
+        value = np.array(groups[corner]["resolution_ff"])
+        held = np.array(groups[corner]["cmfb_held"]) > 0
+        if not (len(code) == len(value) == len(held)):
+            raise SystemExit(f"model_codes.txt: {corner} lists {len(code)} codes, {len(value)} figures and {len(held)} flags")
+        axis.plot(code[held], value[held], "o-", color=COLORS[corner], markersize=3, label=corner)
+        if not held.all():
+            axis.plot(code[~held], value[~held], "x", color=COLORS[corner], markersize=5,
+                      label=f"{corner}, CMFB out of range")
     axis.axhline(1.0, color="gray", linestyle="--", linewidth=1)
     axis.set_xlabel("DAC code (I_D = 4 nA x code)")
     axis.set_ylabel("resolution, fF rms (estimate)")

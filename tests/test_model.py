@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import blocks  # noqa: E402
-from vitra_model import Model, Parameters, gain_error, sampled_difference  # noqa: E402
+from vitra_model import Model, Parameters, cmfb_held, gain_error, sampled_difference  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 
@@ -120,6 +120,17 @@ def test_gain_error_in_both_orders():
     for model_gain, transistor_gain in ((40.0, 0.0), (40.0, math.nan), (math.nan, 40.0), (40.0, -40.0)):
         with pytest.raises(ValueError):
             gain_error(model_gain, transistor_gain)
+
+
+def test_cmfb_held_by_node_capacitance():
+    assert cmfb_held(9.21e-12, 9.14e-12)
+    assert cmfb_held(9.14e-12, 9.21e-12)
+    assert not cmfb_held(15.6e-12, 9.14e-12)
+    # a capacitance read at half its value, as a factor of 2 in the transimpedance would give
+    assert not cmfb_held(4.57e-12, 9.14e-12)
+    for capacitance, reference in ((9e-12, 0.0), (math.nan, 9e-12), (-9e-12, 9e-12)):
+        with pytest.raises(ValueError):
+            cmfb_held(capacitance, reference)
 
 
 def test_steps_per_edge_cancel_the_chopped_current():

@@ -44,7 +44,7 @@ The figures are from the `signoff run signoff/vitra.toml` that `.ci/run` made on
 | dI_B against I_D at code 10, every one of 10 samples (own row) | 0.85 to 0.95 | 0.884 to 0.910 | | | schematic | idac_ratio |
 | comparator delay, 10 mV/us ramp (own row) | 60 ns | 25.4 ns | 41.1 ns | 17.6 ns | schematic | cmp_delay |
 
-The same run passed signoff/camp.toml (zero DRC errors, LVS match of 213 devices, CMFB phase margin on the extracted amplifier, the planted layout fault caught) and signoff/vitra_crossings.toml, which holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors, where both once failed (0.39 us and 35.9 ns). `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. The table above predates the model, the flow and the low-noise comparator. The CI run of commit bf546b7 on a clean clone (2054 s, while other simulations shared the cores) ended SIGNOFF PASS on all three configurations. In it the model's resolution estimate was 0.630, 0.616 and 0.671 fF rms at tt, ss_cold and ff_hot (model; the 0.5 fF stretch row is missed), the model's gain agreed with the transistors within 0.62, 0.13 and 0.80%, the full-scale pulse was 7.95, 8.01 and 7.93 us (extracted), the comparator delay 42.3, 49.1 and 37.9 ns (schematic), the supply power 16.6 uW at tt (extracted), and the flow gave 0 route violations, 0.557 ns setup and 0.073 ns hold slack. doc/datasheet.md is the user's description; its characteristics table is still open. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts, at 7.96 to 7.99 us and 2.52 us (`make records`, doc/records, tt).
+The same run passed signoff/camp.toml (zero DRC errors, LVS match of 213 devices, CMFB phase margin on the extracted amplifier, the planted layout fault caught) and signoff/vitra_crossings.toml, which holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors, where both once failed (0.39 us and 35.9 ns). `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. The table above predates the model, the flow and the low-noise comparator. The CI run of commit bf546b7 on a clean clone (2054 s, while other simulations shared the cores) ended SIGNOFF PASS on all three configurations. In it the model's resolution estimate was 0.630, 0.616 and 0.671 fF rms at tt, ss_cold and ff_hot (model; the 0.5 fF stretch row is missed), the model's gain agreed with the transistors within 0.62, 0.13 and 0.80%, the full-scale pulse was 7.95, 8.01 and 7.93 us (extracted), the comparator delay 42.3, 49.1 and 37.9 ns (schematic), the supply power 16.6 uW at tt (extracted), and the flow gave 0 route violations, 0.557 ns setup and 0.073 ns hold slack. doc/datasheet.md is the user's description; its characteristics table is still open. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts, at 7.97 to 7.98 us and 2.52 us (`make records`, doc/records, tt).
 
 ## Ports
 
@@ -55,7 +55,7 @@ The same run passed signoff/camp.toml (zero DRC errors, LVS match of 213 devices
 | rst_n | input | active low; release it while CLK is low, at least 1 us from a rising edge |
 | inx, inr | analog | sensing nodes of C_x and C_r |
 | iref | analog | 128 nA drawn out of the pin |
-| b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 nominal |
+| b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 nominal, 1 to 26 at every corner |
 | pwm | output | the pulse, 10 pF load |
 
 CK2 goes high at the first CLK rising edge after rst_n is released, so the first whole CLK period after release is a CK2-high window, and windows alternate from there. A pulse in a CK2-low window means dC > 0, a pulse in a CK2-high window dC < 0. A pulse that fills its whole window marks over-range, and the integrator is then reset in the first half of the next window. The excitation E must change 50 to 200 ns after each CLK edge (high while CLK is high) so that the chopper has switched before the charge arrives. rst_n must be asserted after any stop of CLK, because a stopped clock freezes the steering and the integrator winds away.
@@ -64,13 +64,13 @@ Every pulse removes charge that the sensor delivered, so the sum of the signed p
 
 | event | first pulses after it | record |
 |---|---|---|
-| reset | 3.44, 9.40, 7.88, 7.95 us at +200 fF | clockstop |
-| over-range, then -200 fF | +13.02 (old sign), -12.94, -5.91, -8.05 us | overrange |
-| new sign, +300 to -200 fF | -3.57, -9.36, -7.88, -7.95 us | overrange |
-| step of more than about 100 fF toward a small value | +200 to +10 fF: -0.34 (other sign), +0.29, +0.40 us | samesign |
+| reset | 3.50, 9.39, 7.88, 7.96 us at +200 fF | clockstop |
+| over-range, then -200 fF | +13.02 (old sign), -12.96, -5.91, -8.05 us | overrange |
+| new sign, +300 to -200 fF | -3.59, -9.36, -7.88, -7.95 us | overrange |
+| step of more than about 100 fF toward a small value | +200 to +10 fF: -0.37 (other sign), +0.32, +0.40 us | samesign |
 | a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Single conversions ring after a change, because part of an edge's charge can arrive after the pulse has ended. From +70 to +100 fF the pulses were 3.35, 4.15, 3.85, 4.02, 3.93, 3.98 us against 3.96 us (points record), and from +200 to +50 fF 1.17, 2.19, 1.94, 1.96 us (samesign record). This is an open item of the current amplifier. Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.078, -0.001 and +0.078 us at -2, 0 and +2 fF, deadband record).
+Single conversions ring after a change, because part of an edge's charge can arrive after the pulse has ended. From +70 to +100 fF the pulses were 3.35, 4.14, 3.86, 4.02, 3.93, 3.98 us against 3.97 us (points record), and from +200 to +50 fF 1.17, 2.19, 1.94, 1.96 us (samesign record). This is an open item of the current amplifier. Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.079, +0.001 and +0.080 us at -2, 0 and +2 fF, deadband record).
 
 ## Building and testing
 

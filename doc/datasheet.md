@@ -41,7 +41,7 @@ The control logic reads the comparator at every rising CLK edge in the sense of 
 | rst_n | input | active low; release it while CLK is low, at least 1 us from a rising edge; assert it after any stop of CLK |
 | inx, inr | analog | sensing nodes of C_x and C_r, held near 0.46 V |
 | iref | analog | 128 nA reference current drawn out of the pin |
-| b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 nominal |
+| b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 nominal, 1 to 26 at every corner |
 | pwm | output | the pulse, for up to 10 pF |
 
 The sensor's common electrode is driven by the system with E: 0 to 0.8 V, high while CLK is high, changing 50 to 200 ns after each CLK edge so that the chopper has switched before the charge arrives.
@@ -71,14 +71,14 @@ The mean of the signed pulses follows dC exactly, because every pulse removes ch
 
 | event | first pulses after it (tt) | record |
 |---|---|---|
-| reset | 3.44, 9.40, 7.88, 7.95 us at +200 fF | clockstop |
-| over-range, then -200 fF | +13.02 (old sign), -12.94, -5.91, -8.05 us | overrange |
-| new sign, +300 to -200 fF | -3.57, -9.36, -7.88, -7.95 us | overrange |
-| a step of more than about 100 fF toward a small value | +200 to +10 fF: -0.34 (other sign), +0.29, +0.40 us | samesign |
+| reset | 3.50, 9.39, 7.88, 7.96 us at +200 fF | clockstop |
+| over-range, then -200 fF | +13.02 (old sign), -12.96, -5.91, -8.05 us | overrange |
+| new sign, +300 to -200 fF | -3.59, -9.36, -7.88, -7.95 us | overrange |
+| a step of more than about 100 fF toward a small value | +200 to +10 fF: -0.37 (other sign), +0.32, +0.40 us | samesign |
 | a pulse over 10 us | the next pulse is about one edge short | overrange |
 | a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Single conversions also ring after a change, because part of an edge's charge can arrive after a pulse has ended: from +70 to +100 fF the pulses were 3.35, 4.15, 3.85, 4.02, 3.93 and 3.98 us against a settled 3.96 us (points record). The records are the runs of `make records` at tt (extracted current amplifier, other blocks schematic) listed in doc/records. They were made with the comparator that preceded the present low-noise one, and have not been run again since.
+Single conversions also ring after a change, because part of an edge's charge can arrive after a pulse has ended: from +70 to +100 fF the pulses were 3.35, 4.14, 3.86, 4.02, 3.93 and 3.98 us against a settled 3.97 us (points record). The records are the runs of `make records` at tt (extracted current amplifier, other blocks schematic) listed in doc/records, made with the present comparator.
 
 ## Over-range
 
@@ -86,7 +86,11 @@ Between 250 fF and about 390 fF at code 10 the pulse passes its window's second 
 
 ## Small dC
 
-Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs. The charge is kept, so the mean signed width still follows dC through zero with no dead band: -0.078, -0.001 and +0.078 us at -2, 0 and +2 fF (deadband record, tt).
+Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs. The charge is kept, so the mean signed width still follows dC through zero with no dead band: -0.079, +0.001 and +0.080 us at -2, 0 and +2 fF (deadband record, tt).
+
+## DAC code
+
+The code sets I_D and so the gain, 399 ns/fF at code 1 and 15.4 ns/fF at code 26 (model at tt, model_codes record) over the span that gives an 8 us full-scale pulse (200 fF, or 20 fF x code below code 10). I_D and dI_B always flow into the integrator, and the amplifier's CMFB takes their sum. At ss, 1.62 V and 0 C its range ends near code 26. A transistor run at code 26 there settled with the integrator's common mode at 1.06 V, at code 27 the common mode was still climbing after 700 us, and at code 31 the pulses lost their sign. Codes 27 to 31 work at tt (2.52 us at code 31 and 200 fF) and in the model at ff_hot, but are not specified.
 
 ## Electrical characteristics
 

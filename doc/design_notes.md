@@ -103,6 +103,16 @@ The first run of the model (`signoff sim signoff/vitra.toml model`, extracted am
 
 The comparator was redesigned for noise. The preamp's pair is now two nfet_01v8_lvt of w=20 l=0.5 in weak inversion on a 3.75 uA tail, with long-L lvt diode loads and a cross pair of ratio 0.7 (gain about 19), and two small MIM capacitors from each input to the opposite preamp output cancel most of the pair's Miller capacitance. The preamp's output pole (about 25 ns) now sets most of the delay and filters the noise. The second stage runs at 500 nA with lvt devices, and the gain stage's fold has three units. Scratch runs of the comparator alone (`signoff sim` of its delay and noise decks at tt, ss_cold, ff_hot and ss_cold_low_rc, schematic) gave 127, 128, 131 and 123 uV rms of sampled difference (about 32 nV/rtHz white), a resolution share of 0.34 to 0.36 fF, delays of 42.3, 49.1, 37.9 and 40.0 ns against 60 ns, no hysteresis, and 5.7, 4.4, 8.1 and 5.9 uA of supply against 2.9 uA before. The model then gave 0.64 fF rms at tt (`signoff sim signoff/vitra.toml model --corner tt`, extracted amplifier), with the comparator's share at 0.36 fF and the amplifier's at 0.50 fF.
 
+### Comparator delay under mismatch
+
+A scratch mismatch run of the delay deck (20 seeds at tt, with a wider trip sweep) on the low-noise comparator gave 95 to 190 ns in some samples against 60 ns, and one trip point lay outside the deck's +-3 mV sweep. The gain stage's mirrors, fold and sink were minimum devices (w=0.42 l=0.15). Their mismatch gave a mirror error of about 60% rms, which the preamp pair had to make up, so at the trip point the pair was almost fully steered and slow to turn. The mirrors and fold are now w=1 l=0.15 with a ratio of 2, the sink and pull-down w=1 l=0.5, and the preamp's cross pair has a ratio of 0.68. Over the same 20 seeds the delay is 35.3 to 45.4 ns (38.3 ns nominal at tt), the offset 2.1 mV sigma (-5.5 to +7.1 mV at 3 sigma), and the supply 5.94 uA at tt (`signoff sim signoff/vitra.toml cmp_delay --corner tt --samples 20`, schematic). That is about twice the plan's 3 uA for the comparator, which the power row carries. Its noise share in the model is 0.367 fF at tt (`signoff sim signoff/vitra.toml model --corner tt`). Other variants were tried in scratch runs and did not reach both the delay and the offset; they were not recorded. The rows cmp_delay_mismatch and cmp_offset now hold the comparator to 60 ns in every sample and to the plan's 10 mV at 3 sigma. They run at tt. `make crossings` runs the same 20 samples at ss_cold and the three crossing corners, where the delay spans 33.3 to 57.3 ns and the worst sample (ss_cold, sample 3) is within 3 ns of the limit, and the offset is -5.8 to +7.3 mV at 3 sigma (doc/records/crossings_cmp_delay.txt).
+
+The delay deck's static sweeps had to widen to +-12 mV to find every sample's trip point. With the kit's models each 5 uV step then needed gmin stepping, and a run took 2.5 minutes. The deck now finds each trip point with a 100 uV sweep and measures it with a 5 uV sweep over 1 mV around it, which gives the same trip points and delays (38.316 and 38.45 ns nominal, 45.071 and 45.38 ns in sample 13) in 15 s.
+
+### DAC codes above 26 at the slow corner
+
+The model's resolution-against-code record at ss_cold jumped at codes 27 to 31 (gains of 25.6 to 100 ns/fF against 15.6 at code 26). I_D and dI_B always flow into the integrator nodes, and the CMFB takes their sum, 7.6 nA per code, out of the amplifier. At ss, 1.62 V, 0 C with high resistors its range ends near code 26: the noise run's common mode rose from 0.82 V at code 10 to 0.93 V at code 24 and 1.03 V at code 26, then jumped to 1.52 V at code 27. Transistor runs at ss_cold (`signoff sim signoff/vitra.toml convert --at code=N --corner ss_cold`, 700 us each) agree. At code 26 the common mode settled at 1.055 V and the full-scale pulses were 3.00 and 3.03 us. At code 27 the pulses were still right (2.85 us), but the common mode was still climbing, from 1.05 V at 100 us to 1.30 V at 700 us. At code 31 it climbed by about 45 mV per CLK period to 1.56 V, the pulses at +200 fF collapsed and changed sign, and at -200 fF they were 7.1 us wide against about 2.6 us. The converter is therefore specified for codes 1 to 26 at every corner, and the datasheet says so. The model's code record now prints the noise run's common mode and flags a code whose node capacitance has moved more than 5% from code 1's (15.6 pF against 9.1 pF at code 27), and the plot marks those codes. Widening the range would need more standing current in the amplifier's loads, and so a new layout of the amplifier, and was not attempted, because the specification asks for code 10.
+
 ### A standard-Vt release device no longer fails the start-up row
 
 The first choice for the second planted circuit fault was the start-up slip that `make crossings` once found (XMS2 of standard Vt). Planted in a scratch copy, it passed the bias_startup row at ss_cold_low_rc: 0.39 us and 271 nA after both ramps (`signoff sim signoff/vitra_crossings.toml startup`). The half-current state was seen before the start-up deck got its 100 pA and 10 uV tolerances, and the present deck steps past it. Whether the state is real at that corner was not settled, so the lvt device stays, and the fault was not taken.
