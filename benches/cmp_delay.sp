@@ -4,9 +4,11 @@ vitra-duty cmp_delay: comparator delay on a 10 mV/us differential ramp through i
 * integrator's common mode (vdd/2) at 10 mV/us differential, the slope that I_D + dI_B give on
 * 8 pF at code 10 at the end of a pulse. The delay counts from the moment the ramp crosses the
 * trip point found by a static sweep in the same direction, so the offset and the hysteresis
-* stay out of the delay, and runs to the output's half-supply crossing. The static sweeps span
-* +-12 mV in 5 uV steps: fine enough for the hysteresis, and wide enough for a mismatch sample's
-* offset (2.1 mV sigma), whose trip point the +-20 mV ramp then still crosses.
+* stay out of the delay, and runs to the output's half-supply crossing. The static sweeps find
+* the trip point within +-12 mV, wide enough for a mismatch sample's offset (2.1 mV sigma), whose
+* trip point the +-20 mV ramp then still crosses, and measure it in 5 uV steps for the hysteresis.
+* They take the output's first crossing in either direction, so a comparator of the wrong sense
+* still gets trip points, and its output edges then come microseconds late on the ramp.
 
 Vsupply vdd 0 {vdd}
 xbias vdd 0 ib_ca ib_cmp bias_beta
@@ -36,23 +38,23 @@ set num_threads=1
 * before it to 0.5 mV past it measures it (with the kit's models every fine step needs gmin
 * stepping, so a fine sweep of the whole span takes minutes)
 dc Vp -12m 12m 100u
-meas dc coarse_up_p find v(inp) when v(out)=v(half) rise=1
+meas dc coarse_up_p find v(inp) when v(out)=v(half) cross=1
 let up_from = coarse_up_p - v(cm)[0] - 0.5m
 let up_to = coarse_up_p - v(cm)[0] + 0.5m
 set up_from = "$&up_from"
 set up_to = "$&up_to"
 dc Vp $up_from $up_to 5u
-meas dc trip_up_p find v(inp) when v(out)=v(half) rise=1
+meas dc trip_up_p find v(inp) when v(out)=v(half) cross=1
 let trip_up = trip_up_p - v(cm)[0]
 set trip_up = "$&trip_up"
 dc Vp 12m -12m -100u
-meas dc coarse_down_p find v(inp) when v(out)=v(half) fall=1
+meas dc coarse_down_p find v(inp) when v(out)=v(half) cross=1
 let down_from = coarse_down_p - v(cm)[0] + 0.5m
 let down_to = coarse_down_p - v(cm)[0] - 0.5m
 set down_from = "$&down_from"
 set down_to = "$&down_to"
 dc Vp $down_from $down_to -5u
-meas dc trip_down_p find v(inp) when v(out)=v(half) fall=1
+meas dc trip_down_p find v(inp) when v(out)=v(half) cross=1
 let trip_down = trip_down_p - v(cm)[0]
 set trip_down = "$&trip_down"
 tran 1n 14u

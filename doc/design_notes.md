@@ -109,6 +109,8 @@ A scratch mismatch run of the delay deck (20 seeds at tt, with a wider trip swee
 
 The delay deck's static sweeps had to widen to +-12 mV to find every sample's trip point. With the kit's models each 5 uV step then needed gmin stepping, and a run took 2.5 minutes. The deck now finds each trip point with a 100 uV sweep and measures it with a 5 uV sweep over 1 mV around it, which gives the same trip points and delays (38.316 and 38.45 ns nominal, 45.071 and 45.38 ns in sample 13) in 15 s.
 
+The first CI run with the two-step sweep (clean clone of 7b30329) failed the faults check. With the comparator's inputs swapped, the upward sweep found no rising output, the deck stopped on the missing trip point, and the cmp_delay row gave no value, which the check does not count as caught. The static sweeps now take the output's first crossing in either direction. A correct comparator gives the same trip points and delays (38.316 and 38.45 ns at tt), and the swapped one now gives 6073 ns, which fails the row.
+
 ### DAC codes above 26 at the slow corner
 
 The model's resolution-against-code record at ss_cold jumped at codes 27 to 31 (gains of 25.6 to 100 ns/fF against 15.6 at code 26). I_D and dI_B always flow into the integrator nodes, and the CMFB takes their sum, 7.6 nA per code, out of the amplifier. At ss, 1.62 V, 0 C with high resistors its range ends near code 26: the noise run's common mode rose from 0.82 V at code 10 to 0.93 V at code 24 and 1.03 V at code 26, then jumped to 1.52 V at code 27. Transistor runs at ss_cold (`signoff sim signoff/vitra.toml convert --at code=N --corner ss_cold`, 700 us each) agree. At code 26 the common mode settled at 1.055 V and the full-scale pulses were 3.00 and 3.03 us. At code 27 the pulses were still right (2.85 us), but the common mode was still climbing, from 1.05 V at 100 us to 1.30 V at 700 us. At code 31 it climbed by about 45 mV per CLK period to 1.56 V, the pulses at +200 fF collapsed and changed sign, and at -200 fF they were 7.1 us wide against about 2.6 us. The converter is therefore specified for codes 1 to 26 at every corner, and the datasheet says so. The model's code record now prints the noise run's common mode and flags a code whose node capacitance has moved more than 5% from code 1's (15.6 pF against 9.1 pF at code 27), and the plot marks those codes. Widening the range would need more standing current in the amplifier's loads, and so a new layout of the amplifier, and was not attempted, because the specification asks for code 10.
