@@ -23,7 +23,7 @@ CHARACTERISTICS = [
     ("Sign-change latency", "+-10 to +-200 fF, mismatch at tt", ["sign_detection", "sign_unequal", "sign_small_mismatch"],
      "CLK periods", 1.0, "extracted"),
     ("Supply power", "converting, 1.8 V, tt", ["power"], "uW", 1.0, "extracted"),
-    ("Bias start-up", "to 5% of final current", ["bias_startup"], "us", 1.0, "schematic"),
+    ("Bias start-up", "to 5% of final current, 1 us and 1 ms ramps", ["bias_startup"], "us", 1.0, "extracted"),
     ("CMFB phase margin", "", ["cmfb_phase_margin"], "deg", 1.0, "extracted"),
     ("Input loop phase margin", "gx and gr", ["input_loop_phase_margin"], "deg", 1.0, "extracted"),
     ("Chopped DC differential current", "mean +- 3 sigma, 10 samples, tt", ["chop_current"], "nA", 1.0, "extracted"),
@@ -32,6 +32,9 @@ CHARACTERISTICS = [
     ("Comparator offset", "mean +- 3 sigma, 20 samples, tt", ["cmp_offset"], "mV", 1.0, "schematic"),
     ("Model gain against transistors", "same corner", ["model_gain"], "%", 1.0, "model"),
 ]
+
+# rows of several cases (step sizes, ramps), where typ is the slowest case at tt
+SLOWEST_AT_TT = {"Sign-change latency", "Bias start-up"}
 
 SOURCES = {
     "extracted": "extracted camp, other blocks schematic",
@@ -69,10 +72,11 @@ def corner_of(where):
     return re.split(r"[ ,]", where.strip(), maxsplit=1)[0]
 
 
-def summary(values, rows, scale):
+def summary(values, rows, scale, slowest=False):
     """(min, typ, max) over every corner and sample of the rows.
 
-    typ is the mean of the nominal tt values, or of the tt samples' bounds where a row has only those.
+    typ is the mean of the nominal tt values, or of the tt samples' bounds where a row has only those,
+    or with slowest the largest tt value.
     """
     found, nominal = [], []
     for row in rows:
@@ -87,6 +91,8 @@ def summary(values, rows, scale):
     if not typical:
         raise TableError(f"rows {', '.join(rows)}: no value at tt")
     every = [value for _, value in found]
+    if slowest:
+        return min(every), max(value for corner, value in found if corner == "tt"), max(every)
     return min(every), sum(typical) / len(typical), max(every)
 
 
@@ -96,13 +102,13 @@ def number(value):
 
 def table(values, run_name):
     lines = [
-        f"Figures of the {run_name}, over the corners tt, ss_cold and ff_hot (typ is tt).",
+        f"Figures of the {run_name}. Typ is the mean at tt, and for the latency and the start-up the slowest case at tt.",
         "",
         "| parameter | conditions | min | typ | max | unit | source |",
         "|---|---|---|---|---|---|---|",
     ]
     for name, conditions, rows, unit, scale, source in CHARACTERISTICS:
-        low, typical, high = summary(values, rows, scale)
+        low, typical, high = summary(values, rows, scale, slowest=name in SLOWEST_AT_TT)
         lines.append(f"| {name} | {conditions} | {number(low)} | {number(typical)} | {number(high)} | {unit} | {SOURCES[source]} |")
     return "\n".join(lines)
 

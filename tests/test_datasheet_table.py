@@ -40,6 +40,15 @@ def test_extremes_in_either_order(tmp_path):
         assert typical == pytest.approx(3.0)
 
 
+def test_slowest_case_at_tt_in_either_order(tmp_path):
+    for order in ((0.49, 2.49), (2.49, 0.49)):
+        values = read_values(write_values(tmp_path / "values.csv", [
+            ("sign_detection", "tt", order[0]), ("sign_detection", "tt", order[1]), ("sign_detection", "ss_cold", 3.49),
+            ("sign_small_mismatch", "tt sample 2", 1.49),
+        ]))
+        assert summary(values, ["sign_detection", "sign_small_mismatch"], 1.0, slowest=True) == pytest.approx((0.49, 2.49, 3.49))
+
+
 def test_samples_give_their_bounds(tmp_path):
     values = read_values(write_values(tmp_path / "values.csv", [
         ("offset", "tt, 3sigma of 30 samples", -6.9), ("offset", "tt, 3sigma of 30 samples", 6.1),

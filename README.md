@@ -24,27 +24,33 @@ The logic reads the comparator at every rising CLK edge, in the sense of the pol
 
 ## Results
 
-The figures are from the `signoff run signoff/vitra.toml` that `.ci/run` made on a clean clone of commit 81e1a10 on 2026-12-23, which took 25 min 12 s on 8 cores. The run of commit 416ac49, whose layout script draws the same GDS, gave the same figures in 23 min 22 s. It ended SIGNOFF OPEN: everything that failed is in signoff/pending. "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench.
+The figures are from the `signoff run` that `.ci/run` made on a clean clone of commit 296f11a with an empty HOME on 2026-12-23. It ended SIGNOFF PASS on signoff/vitra.toml, signoff/camp.toml and signoff/vitra_crossings.toml, and took 1931 s on 8 cores with nothing else running, over the 30 minutes that CI should take (listed in signoff/pending). "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench. doc/datasheet.md describes the IP to a user, with its table of electrical characteristics from the same run.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
 | full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.95 us | 8.01 us | 7.93 us | extracted | convert |
-| nonlinearity, 9 points | 1 %FS | 0.37 %FS | 0.49 %FS | 0.28 %FS | extracted | linearity |
+| nonlinearity, 9 points | 1 %FS | 0.36 %FS | 0.48 %FS | 0.29 %FS | extracted | linearity |
 | sign detection latency, 10 to 200 fF at 4 edge phases | 4 periods | 2.49 | 2.49 | 2.49 | extracted | sign |
-| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -7.4 to +6.7 fF | | | extracted | offset |
-| full-scale drift, 0 to 70 C | 2 % | 0.25 % | | | extracted | drift |
-| CMFB phase margin | 50 deg | 58.6 deg | 59.2 deg | 54.7 deg | extracted | cmfb |
-| supply power | 36 uW | 12.0 uW | | | extracted | power |
-| bias start-up, 1 us and 1 ms ramps | 100 us | 0.27 us | 0.86 us | 0.37 us | extracted | startup |
+| resolution per conversion (estimate from .noise) | 1 fF rms | 0.644 fF | 0.624 fF | 0.679 fF | model | model |
+| resolution, stretch (not met) | 0.5 fF rms | 0.644 fF | 0.624 fF | 0.679 fF | model | model |
+| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -6.98 to +6.15 fF | | | extracted | offset |
+| full-scale drift, 0 to 70 C | 2 % | 0.26 % | | | extracted | drift |
+| CMFB phase margin | 50 deg | 58.6 deg | 59.3 deg | 54.7 deg | extracted | cmfb |
+| supply power | 36 uW | 16.6 uW | | | extracted | power |
+| bias start-up, 1 us and 1 ms ramps | 100 us | 0.41 us | 0.38 us | 0.31 us | extracted | startup |
+| model gain against a two-point transistor run | 3 % | 0.62 % | 0.19 % | 0.78 % | model | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | logic |
+| flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.557 ns, 0.073 ns | | | sky130_fd_sc_hd | flow |
 | sign change between unequal magnitudes (own row) | 4 periods | 2.49 | 2.49 | 2.49 | extracted | sign_unequal |
 | +-10 fF sign changes, every one of 5 samples (own row) | 4 periods | 2.49 | | | extracted | sign_small |
-| chopped DC current of the amplifier, mean +- 3 sigma, 10 samples (own row) | +-5 nA | -4.08 to +3.90 nA | | | extracted | chop_current |
+| chopped DC current of the amplifier, mean +- 3 sigma, 10 samples (own row) | +-5 nA | -4.09 to +3.90 nA | | | extracted | chop_current |
 | input-loop phase margin, gx and gr (own row) | 45 deg | 66.4 deg | 65.8 deg | 67.6 deg | extracted | input_loop |
 | dI_B against I_D at code 10, every one of 10 samples (own row) | 0.85 to 0.95 | 0.884 to 0.910 | | | schematic | idac_ratio |
-| comparator delay, 10 mV/us ramp (own row) | 60 ns | 25.4 ns | 41.1 ns | 17.6 ns | schematic | cmp_delay |
+| comparator delay, 10 mV/us ramp (own row) | 60 ns | 38.5 ns | 47.5 ns | 34.3 ns | schematic | cmp_delay |
+| comparator delay, every one of 20 samples (own row) | 60 ns | 35.3 to 45.4 ns | | | schematic | cmp_delay |
+| comparator offset, mean +- 3 sigma, 20 samples (own row) | +-10 mV | -5.5 to +7.1 mV | | | schematic | cmp_delay |
 
-The same run passed signoff/camp.toml (zero DRC errors, LVS match of 213 devices, CMFB phase margin on the extracted amplifier, the planted layout fault caught) and signoff/vitra_crossings.toml, which holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors, where both once failed (0.39 us and 35.9 ns). `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. The table above predates the model, the flow and the low-noise comparator. The CI run of commit bf546b7 on a clean clone (2054 s, while other simulations shared the cores) ended SIGNOFF PASS on all three configurations. In it the model's resolution estimate was 0.630, 0.616 and 0.671 fF rms at tt, ss_cold and ff_hot (model; the 0.5 fF stretch row is missed), the model's gain agreed with the transistors within 0.62, 0.13 and 0.80%, the full-scale pulse was 7.95, 8.01 and 7.93 us (extracted), the comparator delay 42.3, 49.1 and 37.9 ns (schematic), the supply power 16.6 uW at tt (extracted), and the flow gave 0 route violations, 0.557 ns setup and 0.073 ns hold slack. doc/datasheet.md is the user's description; its characteristics table is still open. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts, at 7.97 to 7.98 us and 2.52 us (`make records`, doc/records, tt).
+The flow rows time the logic at the kit's slow and fast Liberty in one run. The four planted faults were each caught: the divider resetting CK2 high (logic bench), a DAC unit on the wrong bit (idac_ratio), the comparator's inputs swapped (cmp_delay), and a CMFB tail gate drawn on the wrong net in the amplifier's layout (LVS). signoff/camp.toml passed with zero DRC errors and an LVS match of 213 devices, and signoff/vitra_crossings.toml holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors (0.43 us and 38.9 ns), where both once failed. `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts at tt, at 7.97 to 7.98 us and 2.52 us (`make records`, doc/records). At ss_cold the CMFB's range ends near code 26, so codes 1 to 26 are specified (doc/datasheet.md).
 
 ## Ports
 

@@ -128,3 +128,8 @@ The model takes the edge step at five dC from a run of the amplifier with its lo
 The stock flow on sky130_fd_sc_hd gives 46 cells and 10 flip-flops. The tree builder took the gates that see clk or cmp as data for macros and padded the comparator's data path with about 3.3 ns of delay buffers, which broke setup against the 5 ns bound on the crossings between the clk and cmp clocks. CTS_ARGS now carries -no_insertion_delay. The worst hold path (0.07 ns at the fast corner) runs from the clk port through the tree to the chop output, a clock used as data, and the repair cannot add hold buffers on a clock net, so it stays under the flow's 0.1 ns hold margin but above zero.
 
 The first CI run with the flow bench (clean clone of ff213a1) failed all three flow rows: the flow's make stopped with "No rule to make target 2_1_floorplan.sdc". `make test` runs signoff under make with -k and -j, and the flags and job server reached ORFS's own make through MAKEFLAGS, which then built its stages out of order. flow/run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, and a run under an outer `make -k -j 3` then gave the same figures as a run from the shell (0 violations, 0.557 ns setup, 0.073 ns hold). The rest of that run's rows were met, with the resolution estimate at 0.616 to 0.671 fF (stretch row missed), in 1531 s.
+
+### CI time
+
+CI on a clean clone of 296f11a with an empty HOME and nothing else running took 1931 s, and the run of 7b30329, with the same benches, 1471 s. The spec check's simulations add up to about 244 minutes of run time in 8 workers: linearity 57 minutes (19 a corner for 6.86 ms simulated), offset 56 (30 samples), sign, sign_unequal and sign_small 91, startup 9, the model 7 and the comparator's 23 runs 7. The plan expected about 1 minute per simulated millisecond, and the converter decks take about 2.8, with a maximum step of 50 ns. The low-noise comparator is not the cause: a convert run at tt took 134 s with it and 126 s with the earlier one. Lowering the simulations' step or the offset row's 30 samples would change what the rows judge, and was not done, so the CI time is an open item.
+
