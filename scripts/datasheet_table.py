@@ -78,22 +78,21 @@ def summary(values, rows, scale, slowest=False):
     typ is the mean of the nominal tt values, or of the tt samples' bounds where a row has only those,
     or with slowest the largest tt value.
     """
-    found, nominal = [], []
+    found = []
     for row in rows:
         if row not in values:
             raise TableError(f"row {row} has no value in the run")
-        found += [(corner_of(where), value * scale) for where, value in values[row]]
-        nominal += [(where.strip(), value * scale) for where, value in values[row]]
-    unknown = sorted({corner for corner, _ in found if corner not in CORNERS})
+        found += [(where.strip(), value * scale) for where, value in values[row]]
+    unknown = sorted({corner_of(where) for where, _ in found if corner_of(where) not in CORNERS})
     if unknown:
         raise TableError(f"rows {', '.join(rows)}: unknown corner {', '.join(unknown)}")
-    typical = [value for where, value in nominal if where == "tt"] or [value for corner, value in found if corner == "tt"]
-    if not typical:
+    at_tt = [value for where, value in found if corner_of(where) == "tt"]
+    if not at_tt:
         raise TableError(f"rows {', '.join(rows)}: no value at tt")
+    nominal = [value for where, value in found if where == "tt"] or at_tt
     every = [value for _, value in found]
-    if slowest:
-        return min(every), max(value for corner, value in found if corner == "tt"), max(every)
-    return min(every), sum(typical) / len(typical), max(every)
+    typical = max(at_tt) if slowest else sum(nominal) / len(nominal)
+    return min(every), typical, max(every)
 
 
 def number(value):
