@@ -90,7 +90,7 @@ Below about 5 fF the polarity can alternate from one conversion to the next, wit
 
 ## DAC code
 
-The code sets I_D and so the gain, 399 ns/fF at code 1 and 15.4 ns/fF at code 26 (model at tt, model_codes record) over the span that gives an 8 us full-scale pulse (200 fF, or 20 fF x code below code 10). I_D and dI_B always flow into the integrator, and the amplifier's CMFB takes their sum. At ss, 1.62 V and 0 C its range ends near code 26. A transistor run at code 26 there settled with the integrator's common mode at 1.06 V, at code 27 the common mode was still climbing after 700 us, and at code 31 the pulses lost their sign. Codes 27 to 31 work at tt (2.52 us at code 31 and 200 fF) and in the model at ff_hot, but are not specified.
+The code sets I_D and so the gain, 399 ns/fF at code 1 and 15.4 ns/fF at code 26 (model at tt, model_codes record) over the span that gives an 8 us full-scale pulse (200 fF, or 20 fF x code below code 10). I_D and dI_B always flow into the integrator, and the amplifier's CMFB takes their sum. At ss, 1.62 V and 0 C its range ends near code 26. In transistor runs there (`signoff sim signoff/vitra.toml convert --at code=N --corner ss_cold`, extracted current amplifier, 700 us each, described in the design notes) code 26 settled with the integrator's common mode at 1.06 V, at code 27 the common mode was still climbing after 700 us, and at code 31 the pulses lost their sign. Codes 27 to 31 work at tt (2.52 us at code 31 and 200 fF, convert_code31 record, extracted) and in the model at ff_hot (model_codes record), but are not specified.
 
 ## Electrical characteristics
 
