@@ -24,7 +24,7 @@ The logic reads the comparator at every rising CLK edge, in the sense of the pol
 
 ## Results
 
-The figures are from the `signoff run` that `.ci/run` made on a clean clone of commit 296f11a with an empty HOME on 2026-12-23. It ended SIGNOFF PASS on signoff/vitra.toml, signoff/camp.toml and signoff/vitra_crossings.toml, and took 1931 s on 8 cores with nothing else running, over the 30 minutes that CI should take (listed in signoff/pending). The run of the following documentation commit 3f807c0 ended the same way in 1958 s. "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench. doc/datasheet.md describes the IP to a user, with its table of electrical characteristics from the same run.
+The figures are from the `signoff run` that `.ci/run` made on a clean clone of commit 296f11a with an empty HOME on 2026-12-23. It ended SIGNOFF PASS on signoff/vitra.toml, signoff/camp.toml and signoff/vitra_crossings.toml, and took 1931 s on 8 cores with nothing else running, over the 30 minutes that CI should take (listed in signoff/pending). The runs of the later commits 3f807c0 and 3987b6b (documentation and a refactor of the datasheet table's script) ended the same way in 1958 s and 1748 s. "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench. doc/datasheet.md describes the IP to a user, with its table of electrical characteristics from the same run.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|

@@ -131,4 +131,4 @@ The first CI run with the flow bench (clean clone of ff213a1) failed all three f
 
 ### CI time
 
-CI on a clean clone with an empty HOME and nothing else running took 1931 s for 296f11a and 1958 s for 3f807c0, and the run of 7b30329, with the same benches, 1471 s. The spec check's simulations add up to about 244 minutes of run time in 8 workers: linearity 57 minutes (19 a corner for 6.86 ms simulated), offset 56 (30 samples), sign, sign_unequal and sign_small 91, startup 9, the model 7 and the comparator's 23 runs 7. The plan expected about 1 minute per simulated millisecond, and the converter decks take about 2.8, with a maximum step of 50 ns. The low-noise comparator is not the cause: a convert run at tt took 134 s with it and 126 s with the earlier one. Lowering the simulations' step or the offset row's 30 samples would change what the rows judge, and was not done, so the CI time is an open item. signoff starts the runs in the order of the rows, so sign_unequal's three 10.7-minute runs start after 21 minutes and end the check at about 31.7 minutes. Even a perfect order of the runs would leave about 31 minutes (248.7 minutes in 8 workers, run of 3f807c0).
+CI on a clean clone with an empty HOME and nothing else running took 1931 s for 296f11a, 1958 s for 3f807c0 and 1748 s for 3987b6b, and the run of 7b30329, with the same benches, 1471 s. The spec check's simulations add up to about 244 minutes of run time in 8 workers: linearity 57 minutes (19 a corner for 6.86 ms simulated), offset 56 (30 samples), sign, sign_unequal and sign_small 91, startup 9, the model 7 and the comparator's 23 runs 7. The plan expected about 1 minute per simulated millisecond, and the converter decks take about 2.8, with a maximum step of 50 ns. The low-noise comparator is not the cause: a convert run at tt took 134 s with it and 126 s with the earlier one. Lowering the simulations' step or the offset row's 30 samples would change what the rows judge, and was not done, so the CI time is an open item. signoff starts the runs in the order of the rows, so sign_unequal's three 10.7-minute runs start after 21 minutes and end the check at about 31.7 minutes. Even a perfect order of the runs would leave about 31 minutes (248.7 minutes in 8 workers, run of 3f807c0).
