@@ -40,14 +40,17 @@ flow:
 unit:
 	python3 -m pytest -q tests
 
-# The configurations run side by side, each into its own log. The logs are printed in a fixed
-# order with vitra last, so the last line is the converter's verdict.
+# The configurations run side by side, each into its own log. GNU time takes the CPU time of all
+# of them, and scripts/cpu_time.py adds up the simulations' own run times. The logs are printed
+# in a fixed order with vitra last, so the last line is the converter's verdict.
 CONFIG_NAMES := $(filter-out vitra,$(notdir $(basename $(CONFIGS)))) vitra
 
 signoff: $(COSIM) layout
 	mkdir -p build/signoff-logs
+	/usr/bin/time -f "%U %S %e" -o build/signoff-logs/time.txt \
 	$(MAKE) --no-print-directory -k -j $(words $(CONFIG_NAMES)) $(addprefix signoff-,$(CONFIG_NAMES)); \
-	status=$$?; for name in $(CONFIG_NAMES); do cat build/signoff-logs/$$name.log; done; exit $$status
+	status=$$?; python3 scripts/cpu_time.py --time build/signoff-logs/time.txt $(addprefix build/signoff/,$(CONFIG_NAMES)) || status=1; \
+	for name in $(CONFIG_NAMES); do cat build/signoff-logs/$$name.log; done; exit $$status
 
 signoff-%:
 	signoff run signoff/$*.toml > build/signoff-logs/$*.log 2>&1

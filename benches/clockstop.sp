@@ -61,4 +61,5 @@ set wr_vecnames
 run
 wrdata pwm.txt v(clk) v(rst_n) v(pwm) v(dcf)
 wrdata integrator.txt v(xdut.outp) v(xdut.outn)
+rusage all
 .endc

@@ -42,5 +42,6 @@ let unity = unity_hz/1000
 echo "dc_gain_db = $&low_gain"
 echo "unity_khz = $&unity"
 echo "pm_deg = $&pm"
+rusage all
 .endc
 .end

@@ -76,5 +76,6 @@ echo "hysteresis_mv = $&hysteresis_mv"
 echo "cmp_supply_ua = $&cmp_supply_ua"
 echo "delay_ns = $&delay_up"
 echo "delay_ns = $&delay_down"
+rusage all
 .endc
 .end

@@ -3,10 +3,10 @@ vitra-duty drift: full-scale pulse width at 0, 27 and 70 C
 .include ../cells/vitra_duty.spice
 .include rig.inc
 
-Vdc dcf 0 pwl(0 200 340u 200 340.01u -200)
+Vdc dcf 0 pwl(0 200 220.05u 200 220.06u -200)
 
 .save v(clk) v(rst_n) v(pwm) v(dcf)
-.tran 50n 740u
+.tran 50n 462u 0 200n
 
 .control
 set wr_singlescale
@@ -22,4 +22,5 @@ reset
 option temp=70
 run
 wrdata pwm_70.txt v(clk) v(rst_n) v(pwm) v(dcf)
+rusage all
 .endc

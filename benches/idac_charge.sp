@@ -47,5 +47,6 @@ foreach held 0 0.02 -0.02
   echo "vd_mv = $&millivolts"
   echo "error_ff = $&error_ff"
 end
+rusage all
 .endc
 .end

@@ -30,5 +30,6 @@ let ratio = di_b/i_d
 echo "i_d_na = $&i_d"
 echo "di_b_na = $&di_b"
 echo "ratio = $&ratio"
+rusage all
 .endc
 .end

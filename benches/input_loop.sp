@@ -60,5 +60,6 @@ foreach side x r
   echo "pm_deg = $&pm"
   destroy all
 end
+rusage all
 .endc
 .end

@@ -18,4 +18,5 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata pwm.txt v(clk) v(rst_n) v(pwm) v(dcf)
+rusage all
 .endc

@@ -1,25 +1,26 @@
 vitra-duty sign: CLK periods from a sign change of dC to the first pulse of the new sign
 
 * Steps of +-200 fF, then of +-10 fF, each direction at the four edge phases: 0.3 us after
-* the first, second, third and fourth excitation edge of a conversion. Every step waits
-* 200 us (five conversions) for the next.
+* the first, second, third and fourth excitation edge of a conversion. Each step waits 120 or
+* 130 us (three conversions) for the next, so at least two pulses of the new sign have started
+* before it.
 
 .include ../cells/vitra_duty.spice
 .include rig.inc
 
 Vdc dcf 0 pwl(
-+ 0 200 220.3u 200 220.31u -200 420.3u -200
-+ 420.31u 200 630.3u 200 630.31u -200 830.3u -200
-+ 830.31u 200 1040.3u 200 1040.31u -200 1240.3u -200
-+ 1240.31u 200 1450.3u 200 1450.31u -200 1650.3u -200
-+ 1650.31u 200 1820.3u 200 1820.31u 10 2020.3u 10
-+ 2020.31u -10 2220.3u -10 2220.31u 10 2430.3u 10
-+ 2430.31u -10 2630.3u -10 2630.31u 10 2840.3u 10
-+ 2840.31u -10 3040.3u -10 3040.31u 10 3250.3u 10
-+ 3250.31u -10 3450.3u -10 3450.31u 10)
++ 0 200 220.3u 200 220.31u -200 340.3u -200
++ 340.31u 200 470.3u 200 470.31u -200 590.3u -200
++ 590.31u 200 720.3u 200 720.31u -200 840.3u -200
++ 840.31u 200 970.3u 200 970.31u -200 1090.3u -200
++ 1090.31u 200 1210.3u 200 1210.31u 10 1340.3u 10
++ 1340.31u -10 1460.3u -10 1460.31u 10 1590.3u 10
++ 1590.31u -10 1710.3u -10 1710.31u 10 1840.3u 10
++ 1840.31u -10 1960.3u -10 1960.31u 10 2090.3u 10
++ 2090.31u -10 2210.3u -10 2210.31u 10)
 
 .save v(clk) v(rst_n) v(pwm) v(dcf) v(xdut.outp) v(xdut.outn)
-.tran 50n 3620u
+.tran 50n 2330u 0 200n
 
 .control
 set wr_singlescale
@@ -27,4 +28,5 @@ set wr_vecnames
 run
 wrdata pwm.txt v(clk) v(rst_n) v(pwm) v(dcf)
 wrdata integrator.txt v(xdut.outp) v(xdut.outn)
+rusage all
 .endc

@@ -1,25 +1,26 @@
 vitra-duty sign_small: sign changes of +-10 fF, run under mismatch
 
-* The steps of sign.sp at 10 fF, each direction at the four edge phases. Under mismatch the
-* amplifier's chopped offset current and the comparator's offset work against a window-start
-* margin of about 1 mV.
+* The steps of sign.sp at 10 fF, each direction at the four edge phases and 120 or 130 us
+* apart. Under mismatch the amplifier's chopped offset current and the comparator's offset work
+* against a window-start margin of about 1 mV.
 
 .include ../cells/vitra_duty.spice
 .include rig.inc
 
 Vdc dcf 0 pwl(
-+ 0 10 220.3u 10 220.31u -10 420.3u -10
-+ 420.31u 10 630.3u 10 630.31u -10 830.3u -10
-+ 830.31u 10 1040.3u 10 1040.31u -10 1240.3u -10
-+ 1240.31u 10 1450.3u 10 1450.31u -10 1650.3u -10
-+ 1650.31u 10)
++ 0 10 220.3u 10 220.31u -10 340.3u -10
++ 340.31u 10 470.3u 10 470.31u -10 590.3u -10
++ 590.31u 10 720.3u 10 720.31u -10 840.3u -10
++ 840.31u 10 970.3u 10 970.31u -10 1090.3u -10
++ 1090.31u 10)
 
 .save v(clk) v(rst_n) v(pwm) v(dcf)
-.tran 50n 1820u
+.tran 50n 1210u 0 200n
 
 .control
 set wr_singlescale
 set wr_vecnames
 run
 wrdata pwm.txt v(clk) v(rst_n) v(pwm) v(dcf)
+rusage all
 .endc

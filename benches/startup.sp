@@ -57,5 +57,6 @@ let bias = final_fast*1e9
 echo "bias_na = $&bias"
 echo "settle_us = $&fast"
 echo "settle_us = $&slow"
+rusage all
 .endc
 .end

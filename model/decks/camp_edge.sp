@@ -49,5 +49,6 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata camp_edge.txt v(outp) v(outn) v(dcf)
+rusage all
 .endc
 .end

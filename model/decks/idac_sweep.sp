@@ -28,5 +28,6 @@ wrdata idac_d.txt i_d
 dc Vn 0.5 1.3 0.01
 let di_b = i(Vn)
 wrdata idac_b.txt di_b
+rusage all
 .endc
 .end

@@ -27,5 +27,6 @@ echo "gain_1khz = $&gain"
 noise v(xcmp.gain) Vin dec 20 1 1g
 setplot noise1
 write noise_cmp.raw
+rusage all
 .endc
 .end

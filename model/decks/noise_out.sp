@@ -49,5 +49,6 @@ echo "zt_1khz = $&zt"
 noise v(outp, outn) Iin dec 20 1 20meg 1
 setplot noise1
 write noise_out.raw
+rusage all
 .endc
 .end

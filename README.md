@@ -85,7 +85,7 @@ make
 make test
 ```
 
-`make` builds the control logic into the d_cosim library (Verilator through ngspice's vlnggen). `make test` runs the unit tests of the measurement scripts and then `signoff run` on every configuration in signoff/, side by side, printing the converter's verdict last. The project needs the `signoff` command, which is installed on the development machines. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `make records` runs the long records kept in doc/records, and `make model-records` the model's transfer curve over 41 points and its resolution against code at every corner. `make flow` runs the kit's stock OpenROAD flow on the control logic into build/flow, and `make plots` draws the datasheet's curves in doc/plots from the records and the last signoff run. The CI script `.ci/run` installs what the build uses (make, g++ and Icarus Verilog from the distribution, numpy, pytest and matplotlib from PyPI) and runs both commands. The model needs only numpy, so scipy is not installed.
+`make` builds the control logic into the d_cosim library (Verilator through ngspice's vlnggen). `make test` runs the unit tests of the measurement scripts and then `signoff run` on every configuration in signoff/, side by side. It prints the CPU time of those runs (GNU time) and the simulations' run time per bench (scripts/cpu_time.py), then each configuration's log, with the converter's verdict last. The project needs the `signoff` command, which is installed on the development machines. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `make records` runs the long records kept in doc/records, and `make model-records` the model's transfer curve over 41 points and its resolution against code at every corner. `make flow` runs the kit's stock OpenROAD flow on the control logic into build/flow, and `make plots` draws the datasheet's curves in doc/plots from the records and the last signoff run. The CI script `.ci/run` installs what the build uses (make, g++, Icarus Verilog and GNU time from the distribution, numpy, pytest and matplotlib from PyPI) and runs both commands. The model needs only numpy, so scipy is not installed.
 
 ## Layout of the repository
 

@@ -129,6 +129,67 @@ The stock flow on sky130_fd_sc_hd gives 46 cells and 10 flip-flops. The tree bui
 
 The first CI run with the flow bench (clean clone of ff213a1) failed all three flow rows: the flow's make stopped with "No rule to make target 2_1_floorplan.sdc". `make test` runs signoff under make with -k and -j, and the flags and job server reached ORFS's own make through MAKEFLAGS, which then built its stages out of order. flow/run.sh clears MAKEFLAGS, MFLAGS and MAKELEVEL before it calls the flow, and a run under an outer `make -k -j 3` then gave the same figures as a run from the shell (0 violations, 0.557 ns setup, 0.073 ns hold). The rest of that run's rows were met, with the resolution estimate at 0.616 to 0.671 fF (stretch row missed), in 1531 s.
 
-### CI time
+## CI time
 
-CI on a clean clone with an empty HOME and nothing else running took 1931 s for 296f11a, 1958 s for 3f807c0 and 1748 s for 3987b6b, and the run of 7b30329, with the same benches, 1471 s. The spec check's simulations add up to about 244 minutes of run time in 8 workers: linearity 57 minutes (19 a corner for 6.86 ms simulated), offset 56 (30 samples), sign, sign_unequal and sign_small 91, startup 9, the model 7 and the comparator's 23 runs 7. The plan expected about 1 minute per simulated millisecond, and the converter decks take about 2.8, with a maximum step of 50 ns. The low-noise comparator is not the cause: a convert run at tt took 134 s with it and 126 s with the earlier one. Lowering the simulations' step or the offset row's 30 samples would change what the rows judge, and was not done, so the CI time is an open item. signoff starts the runs in the order of the rows, so sign_unequal's three 10.7-minute runs start after 21 minutes and end the check at about 31.7 minutes. Even a perfect order of the runs would leave about 31 minutes (248.7 minutes in 8 workers, run of 3f807c0).
+The CI runs of 296f11a, 3f807c0 and 3987b6b took 1931, 1958 and 1748 s on 8 cores, and their simulations added up to about 245 run-minutes: linearity 57 (19 a corner for 6.86 ms simulated), offset 56 (30 samples), sign, sign_unequal and sign_small 91, startup 9, the model 7 and the comparator's 23 runs 7. The converter decks took about 2.8 CPU minutes a simulated millisecond against the plan's 1. A machine of 2 cores would have needed over two hours. The notes below find where a converter run's time goes, what each deck needs to simulate, and what was cut.
+
+### Where a converter run's time goes
+
+The profile deck is the convert deck cut to 240 us at +200 fF (six conversions), run by `signoff sim` at tt on one thread with the extracted amplifier, the logic in d_cosim and `rusage all` after `run`. As the decks were (50 ns maximum step from `.tran 50n`), it took 8477 time points (7576 accepted, 901 rejected) and 24819 Newton iterations, 2.9 a point. Of its 36.3 s of analysis, 22.8 s went into loading the matrix, that is evaluating about 490 transistors and 800 capacitors at each iteration (0.92 ms an iteration, under 2 us a transistor), 6.5 s into factoring and 2.8 s into solving 2723 equations with 17052 nonzeros. The schematic amplifier gave 8382 points, 24478 iterations, 2563 equations and 31.6 s, so the extraction's capacitors cost about 13%.
+
+In a settled CLK period of that run there were about 643 accepted points. The 50 ns ceiling alone sets 400 of them. Each CLK edge adds about 100 in the next 0.5 us: the clock's input buffer, the bridges' 1 ns ramps and the inverters that they drive in the blocks, at steps of 10 to 50 ps, then E's 20 ns edge 100 ns later and the amplifier's first response. The pulse end (comparator, steering lines, pwm driver) and the amplifier's charge arrival about 1.3 us after the rising edge add about 20 points each. Time points were read from the runs' waveform files and sorted by the fastest-moving node at each step (a scratch run that saved every node).
+
+The points are set by ngspice's truncation-error control, and that is tighter than usual here. With any XSPICE device in the circuit, ngspice lowers trtol from 7 to 1 ("Reducing trtol to 1 for xspice 'A' devices" in every run log), so every edge takes more and smaller steps and about one step in nine is rejected. Raising it back with `set xtrtol=7` cut the profile to 2830 points and 9953 iterations at a 200 ns step, but the solver then crossed the comparator's output edge in one step of up to 140 ns, so the logic saw the pulse end late by up to a step. The settled pulses of an offset sample at +50 fF alternated between 2.078 and 1.915 us, where trtol 1 gives 2.007 us to within 3 ns, and trtol 3 alternated by 0.07 us as well. trtol stays at 1.
+
+The same profile, with one thing changed at a time (points accepted/rejected, iterations):
+
+| change | points | iterations | settled pulses at +200 fF |
+|---|---|---|---|
+| none (50 ns step) | 7576 / 901 | 24819 | 7.9542, 7.9517 us |
+| 200 ns step | 4369 / 1042 | 19052 | 7.9553, 7.9527 us |
+| 500 ns step | 3720 / 1034 | 17445 | 7.9192, 7.9202 us |
+| 1 us step | 3622 / 1077 | 17729 | 7.9542, 7.9529 us |
+| 200 ns, bridges of 10 ns edges | 4463 / 1157 | 20461 | 7.9615, 7.9588 us |
+| 1 us, CLK edges of 20 ns | 3691 / 1114 | 18360 | 7.9515, 7.9495 us |
+| 200 ns, Gear integration | 5580 / 1455 | 23615 | 7.9552, 7.9526 us |
+| 50 ns, KLU | 7616 / 922 | 25369 | 7.9539, 7.9516 us |
+| 1 us, device bypass | 3571 / 1009 | 17008 | first pulse 0.35 against 3.50 us |
+| 1 us, chgtol 1e-13 | 2291 / 568 | 11168 | 7.5863, 8.0987 us |
+
+The maximum step beyond 200 ns gains little, because the edges and the rejected steps remain, and at 500 ns the settled width moved by 0.4%. Slower bridge or CLK edges only spread the same inverter transitions over more steps. Bypass and a looser charge tolerance change the result. KLU gives the same points and widths within 0.4 ns but factors and loads the matrix faster: 24.5 s against 31.7 s for Sparse 1.3, ngspice's default here, at the 200 ns step. Single runs on this machine vary by up to 40% in time from one run to the next with the same iterations, so the table gives counts. The decks of the rows now use a 200 ns maximum step and KLU (benches/rig.inc), which alone took the tt runs of those decks from 2.8 to about 1.6 CPU minutes a simulated millisecond with eight runs side by side (linearity 11.2 minutes for 6.86 ms).
+
+### What each deck needs to simulate
+
+The figures script skips every conversion that saw a change of dC, and the three after it, and the records show the pulses settled by then. After reset at +200 fF the first pulses were 3.50, 9.39, 7.88 and 7.96 us, and after +50 to -50 fF they were +0.20 (old sign), -1.21, -2.28, -2.05 and -2.07 us against -2.068 settled (offset deck, sample 1, run of 057a278). So the fourth whole conversion after a change is within 0.02 us, and later conversions repeat to about 3 ns, except near +-100 fF, where they alternate by about 0.01 us for many conversions.
+
+| deck | before | now |
+|---|---|---|
+| convert, and drift at each temperature | 740 us, +200 fF for 8 conversions of which 4 used, -200 fF for 10 of which 5 used | 462 us, 2 used at each sign |
+| offset | 600 us, 4 used at +50 and 3 at -50 fF | 382 us, 1 used at each sign |
+| linearity | 6.86 ms, 19 conversions a point, 15 used (16 at the first) | 2.86 ms, 8 conversions a point (7 at the first), 4 used |
+| sign, sign_unequal, sign_small | steps 200 or 210 us apart, 3.62, 3.42 and 1.82 ms | steps 120 or 130 us apart, 2.33, 2.05 and 1.21 ms |
+| power | 500 us, mean over the last 8 conversions | unchanged |
+
+The plan averaged 16 conversions a linearity point. Because the charge balance makes the mean exact up to the change of the integrator's residue, fewer do as well once they are settled and even in number. From the linearity run of 057a278 at tt, the nonlinearity recomputed from 4 conversions starting at each of the eight positions after the skip lies between 0.362 and 0.369 %FS against 0.360 from all, while 3 conversions give 0.366 to 0.408 and 2 give 0.356 to 0.387, because of the alternation near +-100 fF. Four it is. The sign steps now wait three conversions, so that at least two pulses of the new sign have started before the next step, and every latency came out the same.
+
+### Figures before and after, at tt
+
+Each row's bench at tt (`signoff sim signoff/vitra.toml ... --corner tt`): before is commit 057a278, then the 200 ns step and KLU on the old decks, then the shorter decks as well. The last column is a tenth of the margin of the before figure to its limit.
+
+| row | limit | before | step and KLU | now | a tenth of the margin |
+|---|---|---|---|---|---|
+| conversion (+200, -200 fF) | 4 to 10 us | 7.9527, 7.9503 us | 7.9533, 7.9511 | 7.9542, 7.9512 | 0.20 us |
+| nonlinearity | 1 %FS | 0.3604 | 0.3607 | 0.3541 | 0.064 |
+| sign_detection, 16 latencies | 4 periods | 0.485 to 2.485 | the same 16 | the same 16 | 0.15 |
+| sign_unequal, 8 latencies | 4 periods | 0.985 to 2.485 | the same 8 | the same 8 | 0.15 |
+| sign_small_mismatch, 40 latencies | 4 periods | 0.485 to 2.485 | the same 40 | the same 40 | 0.15 |
+| offset, 30 samples, 3 sigma | +-25 fF | -6.983 to +6.153 | -6.940 to +6.114 | -6.784 to +5.989 | 1.80 fF |
+| drift | 2 % | 0.2560 | 0.2013 | 0.1868 | 0.17 |
+| power | 36 uW | 16.6105 | 16.6093 | 16.6093 | 1.9 uW |
+| model_gain | 3 % | 0.6189 | 0.6096 | 0.6036 | 0.24 |
+
+The latencies match to 1e-4 periods. The drift moved most, by 0.055 with the step and 0.015 with the shorter deck, because it is the spread of three widths that each moved by a few nanoseconds. The "now" figures are from three runs (all rows, then convert, drift and the model again after the change of sign in those decks moved to 50 ns after the window start so that each side keeps two conversions, then offset with one conversion a side). With eight runs side by side, the tt subset of the rows' converter benches took 137 run-minutes before (with scratch runs beside it), 74 with the step and KLU, and 48.6 with the shorter decks as well, before the offset deck's cut to one conversion a side (`scripts/cpu_time.py` on the run folders).
+
+### How CI time is measured
+
+ngspice's `rusage` on this build reports wall time: two runs of one deck on one core each reported 209 s, against 102.6 s alone, for both "Total elapsed time" and "Total analysis time". Every deck therefore ends with `rusage all`, and `scripts/cpu_time.py` adds up each run's elapsed time per bench, which bounds the simulations' CPU time from above while no core runs two of them. `make test` also runs signoff under GNU time, whose user and system seconds are the CPU time of everything that the three configurations ran, simulations, flow, DRC and LVS together. Both are printed before the verdicts.
