@@ -34,10 +34,10 @@ Cwire out 0 10f
 .control
 set num_threads=1
 * static trip points, Vp alone swept (inn stays at vdd/2), upward and downward: a coarse sweep
-* over +-12 mV in 100 uV steps finds each trip point, and a fine one in 5 uV steps from 0.5 mV
+* over +-12 mV in 200 uV steps finds each trip point, and a fine one in 5 uV steps from 0.5 mV
 * before it to 0.5 mV past it measures it (with the kit's models every fine step needs gmin
 * stepping, so a fine sweep of the whole span takes minutes)
-dc Vp -12m 12m 100u
+dc Vp -12m 12m 200u
 meas dc coarse_up_p find v(inp) when v(out)=v(half) cross=1
 let up_from = coarse_up_p - v(cm)[0] - 0.5m
 let up_to = coarse_up_p - v(cm)[0] + 0.5m
@@ -47,7 +47,7 @@ dc Vp $up_from $up_to 5u
 meas dc trip_up_p find v(inp) when v(out)=v(half) cross=1
 let trip_up = trip_up_p - v(cm)[0]
 set trip_up = "$&trip_up"
-dc Vp 12m -12m -100u
+dc Vp 12m -12m -200u
 meas dc coarse_down_p find v(inp) when v(out)=v(half) cross=1
 let down_from = coarse_down_p - v(cm)[0] + 0.5m
 let down_to = coarse_down_p - v(cm)[0] - 0.5m

@@ -9,18 +9,18 @@ vitra-duty sign: CLK periods from a sign change of dC to the first pulse of the 
 .include rig.inc
 
 Vdc dcf 0 pwl(
-+ 0 200 220.3u 200 220.31u -200 340.3u -200
-+ 340.31u 200 470.3u 200 470.31u -200 590.3u -200
-+ 590.31u 200 720.3u 200 720.31u -200 840.3u -200
-+ 840.31u 200 970.3u 200 970.31u -200 1090.3u -200
-+ 1090.31u 200 1210.3u 200 1210.31u 10 1340.3u 10
-+ 1340.31u -10 1460.3u -10 1460.31u 10 1590.3u 10
-+ 1590.31u -10 1710.3u -10 1710.31u 10 1840.3u 10
-+ 1840.31u -10 1960.3u -10 1960.31u 10 2090.3u 10
-+ 2090.31u -10 2210.3u -10 2210.31u 10)
++ 0 200 180.3u 200 180.31u -200 300.3u -200
++ 300.31u 200 430.3u 200 430.31u -200 550.3u -200
++ 550.31u 200 680.3u 200 680.31u -200 800.3u -200
++ 800.31u 200 930.3u 200 930.31u -200 1050.3u -200
++ 1050.31u 200 1170.3u 200 1170.31u 10 1300.3u 10
++ 1300.31u -10 1420.3u -10 1420.31u 10 1550.3u 10
++ 1550.31u -10 1670.3u -10 1670.31u 10 1800.3u 10
++ 1800.31u -10 1920.3u -10 1920.31u 10 2050.3u 10
++ 2050.31u -10 2170.3u -10 2170.31u 10)
 
 .save v(clk) v(rst_n) v(pwm) v(dcf) v(xdut.outp) v(xdut.outn)
-.tran 50n 2330u 0 200n
+.tran 50n 2290u 0 200n
 
 .control
 set wr_singlescale

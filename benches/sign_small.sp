@@ -8,14 +8,14 @@ vitra-duty sign_small: sign changes of +-10 fF, run under mismatch
 .include rig.inc
 
 Vdc dcf 0 pwl(
-+ 0 10 220.3u 10 220.31u -10 340.3u -10
-+ 340.31u 10 470.3u 10 470.31u -10 590.3u -10
-+ 590.31u 10 720.3u 10 720.31u -10 840.3u -10
-+ 840.31u 10 970.3u 10 970.31u -10 1090.3u -10
-+ 1090.31u 10)
++ 0 10 180.3u 10 180.31u -10 300.3u -10
++ 300.31u 10 430.3u 10 430.31u -10 550.3u -10
++ 550.31u 10 680.3u 10 680.31u -10 800.3u -10
++ 800.31u 10 930.3u 10 930.31u -10 1050.3u -10
++ 1050.31u 10)
 
 .save v(clk) v(rst_n) v(pwm) v(dcf)
-.tran 50n 1210u 0 200n
+.tran 50n 1170u 0 200n
 
 .control
 set wr_singlescale

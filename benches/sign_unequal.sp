@@ -9,17 +9,17 @@ vitra-duty sign_unequal: sign changes between unequal magnitudes, +200 to -10 fF
 .include rig.inc
 
 Vdc dcf 0 pwl(
-+ 0 200 220.3u 200 220.31u -10 340.3u -10
-+ 340.31u -200 460.3u -200 460.31u 10 580.3u 10
-+ 580.31u 200 710.3u 200 710.31u -10 830.3u -10
-+ 830.31u -200 950.3u -200 950.31u 10 1070.3u 10
-+ 1070.31u 200 1200.3u 200 1200.31u -10 1320.3u -10
-+ 1320.31u -200 1440.3u -200 1440.31u 10 1560.3u 10
-+ 1560.31u 200 1690.3u 200 1690.31u -10 1810.3u -10
-+ 1810.31u -200 1930.3u -200 1930.31u 10)
++ 0 200 180.3u 200 180.31u -10 300.3u -10
++ 300.31u -200 420.3u -200 420.31u 10 540.3u 10
++ 540.31u 200 670.3u 200 670.31u -10 790.3u -10
++ 790.31u -200 910.3u -200 910.31u 10 1030.3u 10
++ 1030.31u 200 1160.3u 200 1160.31u -10 1280.3u -10
++ 1280.31u -200 1400.3u -200 1400.31u 10 1520.3u 10
++ 1520.31u 200 1650.3u 200 1650.31u -10 1770.3u -10
++ 1770.31u -200 1890.3u -200 1890.31u 10)
 
 .save v(clk) v(rst_n) v(pwm) v(dcf)
-.tran 50n 2050u 0 200n
+.tran 50n 2010u 0 200n
 
 .control
 set wr_singlescale

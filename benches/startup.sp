@@ -30,9 +30,13 @@ Cflag_slow flag_slow 0 20f
 .option abstol=1e-10 vntol=1e-5
 
 .save i(Vprobe_fast) i(Vprobe_slow)
-.tran 100n 1.3m
+.tran 100n 1.3m 0 1u
 
 .control
+* The whole 1.3 ms at steps of up to 1 us gives the final currents and the slow ramp's settling.
+* The fast ramp's settling comes from a second run of 100 us at steps of up to 100 ns, with the
+* slow copy's supply held at zero, because its first microseconds at a few millivolts are slow
+* to converge.
 run
 * within 5% of the larger final current, counted from the end of each ramp
 * A ramp that ends in a second, lower operating point never reaches it, and its measure fails.
@@ -42,10 +46,17 @@ let final = final_fast
 if final_slow > final_fast
   let final = final_slow
 end
-meas tran reach_fast when i(Vprobe_fast)=$&final*0.95 cross=last
 meas tran reach_slow when i(Vprobe_slow)=$&final*0.95 cross=last
-let fast = (reach_fast - 1u) * 1e6
+set level = "$&final"
 let slow = (reach_slow - 1m) * 1e6
+let bias = final_fast*1e9
+set bias = "$&bias"
+set slow = "$&slow"
+alter @vslow[pwl] = [ 0 0 1 0 ]
+tran 100n 100u
+meas tran reach_fast when i(Vprobe_fast)=$level*0.95 cross=last
+let fast = (reach_fast - 1u) * 1e6
+let slow = $slow
 * a bias already settled when its ramp ends counts as 0
 if fast < 0
   let fast = 0
@@ -53,8 +64,7 @@ end
 if slow < 0
   let slow = 0
 end
-let bias = final_fast*1e9
-echo "bias_na = $&bias"
+echo "bias_na = $bias"
 echo "settle_us = $&fast"
 echo "settle_us = $&slow"
 rusage all

@@ -167,7 +167,7 @@ The figures script skips every conversion that saw a change of dC, and the three
 | convert, and drift at each temperature | 740 us, +200 fF for 8 conversions of which 4 used, -200 fF for 10 of which 5 used | 462 us, 2 used at each sign |
 | offset | 600 us, 4 used at +50 and 3 at -50 fF | 382 us, 1 used at each sign |
 | linearity | 6.86 ms, 19 conversions a point, 15 used (16 at the first) | 2.86 ms, 8 conversions a point (7 at the first), 4 used |
-| sign, sign_unequal, sign_small | steps 200 or 210 us apart, 3.62, 3.42 and 1.82 ms | steps 120 or 130 us apart, 2.33, 2.05 and 1.21 ms |
+| sign, sign_unequal, sign_small | first step after five conversions, then steps 200 or 210 us apart, 3.62, 3.42 and 1.82 ms | first step after four conversions, then steps 120 or 130 us apart, 2.29, 2.01 and 1.17 ms |
 | power | 500 us, mean over the last 8 conversions | unchanged |
 
 The plan averaged 16 conversions a linearity point. Because the charge balance makes the mean exact up to the change of the integrator's residue, fewer do as well once they are settled and even in number. From the linearity run of 057a278 at tt, the nonlinearity recomputed from 4 conversions starting at each of the eight positions after the skip lies between 0.362 and 0.369 %FS against 0.360 from all, while 3 conversions give 0.366 to 0.408 and 2 give 0.356 to 0.387, because of the alternation near +-100 fF. Four it is. The sign steps now wait three conversions, so that at least two pulses of the new sign have started before the next step, and every latency came out the same.
@@ -188,7 +188,15 @@ Each row's bench at tt (`signoff sim signoff/vitra.toml ... --corner tt`): befor
 | power | 36 uW | 16.6105 | 16.6093 | 16.6093 | 1.9 uW |
 | model_gain | 3 % | 0.6189 | 0.6096 | 0.6036 | 0.24 |
 
-The latencies match to 1e-4 periods. The drift moved most, by 0.055 with the step and 0.015 with the shorter deck, because it is the spread of three widths that each moved by a few nanoseconds. The "now" figures are from three runs (all rows, then convert, drift and the model again after the change of sign in those decks moved to 50 ns after the window start so that each side keeps two conversions, then offset with one conversion a side). With eight runs side by side, the tt subset of the rows' converter benches took 137 run-minutes before (with scratch runs beside it), 74 with the step and KLU, and 48.6 with the shorter decks as well, before the offset deck's cut to one conversion a side (`scripts/cpu_time.py` on the run folders).
+The latencies match to 1e-4 periods, and stayed the same when the first step of the three sign decks moved one conversion earlier (a fourth run of those decks at tt). The drift moved most, by 0.055 with the step and 0.015 with the shorter deck, because it is the spread of three widths that each moved by a few nanoseconds. The "now" figures are from three runs (all rows, then convert, drift and the model again after the change of sign in those decks moved to 50 ns after the window start so that each side keeps two conversions, then offset with one conversion a side). With eight runs side by side, the tt subset of the rows' converter benches took 137 run-minutes before (with scratch runs beside it), 74 with the step and KLU, and 48.6 with the shorter decks as well, before the offset deck's cut to one conversion a side (`scripts/cpu_time.py` on the run folders).
+
+### Block benches
+
+The first CI run with the shorter converter decks (clean clone of 7447b9f, empty HOME, nothing else running) ended SIGNOFF PASS on all three configurations in 788 s, with 98.5 CPU minutes for the three signoff runs and 99.2 run-minutes of simulation, too close to 100. Of that, the start-up bench took 8.4 minutes for three runs (297 s at ff_hot, with 8.4 Newton iterations a point while the slow ramp's supply is a few tens of millivolts) and 1.6 more at the crossing corner, and the comparator's 27 delay runs 7.6 minutes, most of it in their DC sweeps, where nearly every point needs gmin stepping.
+
+The start-up deck had a 100 ns maximum step over all 1.3 ms. It now runs the 1.3 ms at steps of up to 1 us for the final currents and the slow ramp, then 100 us again at steps of up to 100 ns for the fast ramp, with the slow copy's supply held at zero by `alter`. The bias current and the slow ramp's figure are unchanged at every corner (244.373, 200.907 and 313.199 nA, 0 us). The fast ramp's settling moved from 0.414 to 0.172 us at tt, stayed 0.382 us at ss_cold, went from 0.312 to 0.379 us at ff_hot and stayed 0.425 us at ss_cold_low_rc, against 100 us (a tenth of the margin is 10 us). It depends on the step by a few tenths of a microsecond, because the current approaches its 95% level slowly and the figure takes its last crossing: one run of 1 us steps gave 0.138 to 0.887 us and one of 10 ns steps in the second run 0.302 to 0.829 us. The runs took 78, 23 and 198 s against 139, 63 and 297 s (`signoff sim` at tt, ss_cold and ff_hot with other runs beside them), and 24 s against 93 s at the crossing corner.
+
+The comparator's coarse sweeps now step 200 uV instead of 100 uV. The fine sweeps still cover 0.5 mV either side of the coarse crossing, so every trip point, delay and offset of the 20 samples and the nominal run at tt came out the same (38.316 and 38.45 ns, 35.335 to 45.38 ns, -5.50 to +7.13 mV at 3 sigma), with 126 000 Newton iterations a run against 159 000.
 
 ### How CI time is measured
 
