@@ -164,13 +164,15 @@ The figures script skips every conversion that saw a change of dC, and the three
 
 | deck | before | now |
 |---|---|---|
-| convert, and drift at each temperature | 740 us, +200 fF for 8 conversions of which 4 used, -200 fF for 10 of which 5 used | 462 us, 2 used at each sign |
+| convert | 740 us, +200 fF for 8 conversions of which 4 used, -200 fF for 10 of which 5 used | 382 us, 1 used at each sign |
+| drift, at each temperature | the same as convert | 462 us, 2 used at each sign |
 | offset | 600 us, 4 used at +50 and 3 at -50 fF | 382 us, 1 used at each sign |
-| linearity | 6.86 ms, 19 conversions a point, 15 used (16 at the first) | 2.86 ms, 8 conversions a point (7 at the first), 4 used |
-| sign, sign_unequal, sign_small | first step after five conversions, then steps 200 or 210 us apart, 3.62, 3.42 and 1.82 ms | first step after four conversions, then steps 120 or 130 us apart, 2.29, 2.01 and 1.17 ms |
+| linearity | 6.86 ms, 19 conversions a point, 15 used (16 at the first) | 2.14 ms, 6 conversions a point (5 at the first), 2 used |
+| sign, sign_small | first step after five conversions, then steps 200 or 210 us apart, 3.62 and 1.82 ms | first step after four conversions, then steps 120 or 130 us apart, 2.29 and 1.17 ms |
+| sign_unequal | the same, 3.42 ms | the same, but each change of sign only 80 us before its setup step, 1.73 ms |
 | power | 500 us, mean over the last 8 conversions | unchanged |
 
-The plan averaged 16 conversions a linearity point. Because the charge balance makes the mean exact up to the change of the integrator's residue, fewer do as well once they are settled and even in number. From the linearity run of 057a278 at tt, the nonlinearity recomputed from 4 conversions starting at each of the eight positions after the skip lies between 0.362 and 0.369 %FS against 0.360 from all, while 3 conversions give 0.366 to 0.408 and 2 give 0.356 to 0.387, because of the alternation near +-100 fF. Four it is. The sign steps now wait three conversions, so that at least two pulses of the new sign have started before the next step, and every latency came out the same.
+The plan averaged 16 conversions a linearity point. Because the charge balance makes the mean exact up to the change of the integrator's residue, fewer do as well once they are settled and even in number. From the linearity run of 057a278 at tt, the nonlinearity recomputed from 4 conversions starting at each of the eight positions after the skip lies between 0.362 and 0.369 %FS against 0.360 from all, 2 conversions give 0.356 to 0.387 and 3 give 0.366 to 0.408, because single pulses near +-100 fF alternate. The deck first kept 4 and, after the CI runs below, keeps 2, whose spread stays under half of a tenth of the row's margin. A change in sign_unequal needs to be followed by its setup step only after its first pulse of the new sign, which the row wants within 4 CLK periods, so that step now comes 80 us after it. The sign steps now wait three conversions, so that at least two pulses of the new sign have started before the next step, and every latency came out the same.
 
 ### Figures before and after, at tt
 
@@ -178,21 +180,23 @@ Each row's bench at tt (`signoff sim signoff/vitra.toml ... --corner tt`): befor
 
 | row | limit | before | step and KLU | now | a tenth of the margin |
 |---|---|---|---|---|---|
-| conversion (+200, -200 fF) | 4 to 10 us | 7.9527, 7.9503 us | 7.9533, 7.9511 | 7.9542, 7.9512 | 0.20 us |
-| nonlinearity | 1 %FS | 0.3604 | 0.3607 | 0.3541 | 0.064 |
+| conversion (+200, -200 fF) | 4 to 10 us | 7.9527, 7.9503 us | 7.9533, 7.9511 | 7.9557, 7.9512 | 0.20 us |
+| nonlinearity | 1 %FS | 0.3604 | 0.3607 | 0.3754 | 0.064 |
 | sign_detection, 16 latencies | 4 periods | 0.485 to 2.485 | the same 16 | the same 16 | 0.15 |
 | sign_unequal, 8 latencies | 4 periods | 0.985 to 2.485 | the same 8 | the same 8 | 0.15 |
 | sign_small_mismatch, 40 latencies | 4 periods | 0.485 to 2.485 | the same 40 | the same 40 | 0.15 |
 | offset, 30 samples, 3 sigma | +-25 fF | -6.983 to +6.153 | -6.940 to +6.114 | -6.784 to +5.989 | 1.80 fF |
 | drift | 2 % | 0.2560 | 0.2013 | 0.1868 | 0.17 |
 | power | 36 uW | 16.6105 | 16.6093 | 16.6093 | 1.9 uW |
-| model_gain | 3 % | 0.6189 | 0.6096 | 0.6036 | 0.24 |
+| model_gain | 3 % | 0.6189 | 0.6096 | 0.5940 | 0.24 |
 
-The latencies match to 1e-4 periods, and stayed the same when the first step of the three sign decks moved one conversion earlier (a fourth run of those decks at tt). The drift moved most, by 0.055 with the step and 0.015 with the shorter deck, because it is the spread of three widths that each moved by a few nanoseconds. The "now" figures are from three runs (all rows, then convert, drift and the model again after the change of sign in those decks moved to 50 ns after the window start so that each side keeps two conversions, then offset with one conversion a side). With eight runs side by side, the tt subset of the rows' converter benches took 137 run-minutes before (with scratch runs beside it), 74 with the step and KLU, and 48.6 with the shorter decks as well, before the offset deck's cut to one conversion a side (`scripts/cpu_time.py` on the run folders).
+The latencies match to 1e-4 periods, and stayed the same when the first step of the three sign decks moved one conversion earlier (a fourth run of those decks at tt). The drift moved most, by 0.055 with the step and 0.015 with the shorter deck, because it is the spread of three widths that each moved by a few nanoseconds. The "now" figures are from the runs of each deck as committed: all rows first, then drift again after its change of sign moved to 50 ns after the window start so that each side keeps two conversions, offset with one conversion a side, the three sign decks with their first step one conversion earlier, and linearity, convert, the model and sign_unequal at their last lengths. With four conversions a point the nonlinearity was 0.3541. With eight runs side by side, the tt subset of the rows' converter benches took 137 run-minutes before (with scratch runs beside it), 74 with the step and KLU, and 48.6 with the shorter decks as well, before the offset deck's cut to one conversion a side (`scripts/cpu_time.py` on the run folders).
 
 ### Block benches
 
 The first CI run with the shorter converter decks (clean clone of 7447b9f, empty HOME, nothing else running) ended SIGNOFF PASS on all three configurations in 788 s, with 98.5 CPU minutes for the three signoff runs and 99.2 run-minutes of simulation, too close to 100. Of that, the start-up bench took 8.4 minutes for three runs (297 s at ff_hot, with 8.4 Newton iterations a point while the slow ramp's supply is a few tens of millivolts) and 1.6 more at the crossing corner, and the comparator's 27 delay runs 7.6 minutes, most of it in their DC sweeps, where nearly every point needs gmin stepping.
+
+A second CI run after the cuts below (clean clone of 37be293) took 829 s, 102.6 CPU minutes and 102.2 run-minutes. The decks that it had not changed took from 7% less to 21% more time than in the first run (convert 3.23 against 3.01 minutes, offset 19.0 against 23.0), because runs on this machine vary that much, so the linearity, convert and sign_unequal decks were shortened further as told above.
 
 The start-up deck had a 100 ns maximum step over all 1.3 ms. It now runs the 1.3 ms at steps of up to 1 us for the final currents and the slow ramp, then 100 us again at steps of up to 100 ns for the fast ramp, with the slow copy's supply held at zero by `alter`. The bias current and the slow ramp's figure are unchanged at every corner (244.373, 200.907 and 313.199 nA, 0 us). The fast ramp's settling moved from 0.414 to 0.172 us at tt, stayed 0.382 us at ss_cold, went from 0.312 to 0.379 us at ff_hot and stayed 0.425 us at ss_cold_low_rc, against 100 us (a tenth of the margin is 10 us). It depends on the step by a few tenths of a microsecond, because the current approaches its 95% level slowly and the figure takes its last crossing: one run of 1 us steps gave 0.138 to 0.887 us and one of 10 ns steps in the second run 0.302 to 0.829 us. The runs took 78, 23 and 198 s against 139, 63 and 297 s (`signoff sim` at tt, ss_cold and ff_hot with other runs beside them), and 24 s against 93 s at the crossing corner.
 
