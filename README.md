@@ -24,21 +24,21 @@ The logic reads the comparator at every rising CLK edge, in the sense of the pol
 
 ## Results
 
-The figures are from the `signoff run` that `.ci/run` made on a clean clone of commit 296f11a with an empty HOME on 2026-12-23. It ended SIGNOFF PASS on signoff/vitra.toml, signoff/camp.toml and signoff/vitra_crossings.toml, and took 1931 s on 8 cores with nothing else running, over the 30 minutes that CI should take (listed in signoff/pending). The runs of the later commits 3f807c0 and 3987b6b (documentation and a refactor of the datasheet table's script) ended the same way in 1958 s and 1748 s. "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench. doc/datasheet.md describes the IP to a user, with its table of electrical characteristics from the same run.
+The figures are from the `signoff run` that `.ci/run` made on a clean clone of commit ee7aded with an empty HOME on 2026-12-24, with nothing else running. It ended SIGNOFF PASS on signoff/vitra.toml, signoff/camp.toml and signoff/vitra_crossings.toml in 633 s on 8 cores. The three signoff runs took 77.0 CPU minutes (GNU time), and the 137 simulations 76.7 minutes of run time (`scripts/cpu_time.py`, printed by `make test`), so a machine of 2 cores needs about 40 minutes. The two runs before it, of the first cuts of the decks, took 98.5 and 102.6 CPU minutes, and identical decks took up to 21% longer in one run than in another on this machine (doc/design_notes.md, CI time). "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench. doc/datasheet.md describes the IP to a user, with its table of electrical characteristics from the same run.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.95 us | 8.01 us | 7.93 us | extracted | convert |
-| nonlinearity, 9 points | 1 %FS | 0.36 %FS | 0.48 %FS | 0.29 %FS | extracted | linearity |
+| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.96 us | 8.01 us | 7.94 us | extracted | convert |
+| nonlinearity, 9 points | 1 %FS | 0.38 %FS | 0.13 %FS | 0.29 %FS | extracted | linearity |
 | sign detection latency, 10 to 200 fF at 4 edge phases | 4 periods | 2.49 | 2.49 | 2.49 | extracted | sign |
 | resolution per conversion (estimate from .noise) | 1 fF rms | 0.644 fF | 0.624 fF | 0.679 fF | model | model |
 | resolution, stretch (not met) | 0.5 fF rms | 0.644 fF | 0.624 fF | 0.679 fF | model | model |
-| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -6.98 to +6.15 fF | | | extracted | offset |
-| full-scale drift, 0 to 70 C | 2 % | 0.26 % | | | extracted | drift |
+| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -6.78 to +5.99 fF | | | extracted | offset |
+| full-scale drift, 0 to 70 C | 2 % | 0.19 % | | | extracted | drift |
 | CMFB phase margin | 50 deg | 58.6 deg | 59.3 deg | 54.7 deg | extracted | cmfb |
 | supply power | 36 uW | 16.6 uW | | | extracted | power |
-| bias start-up, 1 us and 1 ms ramps | 100 us | 0.41 us | 0.38 us | 0.31 us | extracted | startup |
-| model gain against a two-point transistor run | 3 % | 0.62 % | 0.19 % | 0.78 % | model | model |
+| bias start-up, 1 us and 1 ms ramps | 100 us | 0.17 us | 0.38 us | 0.38 us | extracted | startup |
+| model gain against a two-point transistor run | 3 % | 0.59 % | 0.21 % | 0.74 % | model | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | logic |
 | flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.557 ns, 0.073 ns | | | sky130_fd_sc_hd | flow |
 | sign change between unequal magnitudes (own row) | 4 periods | 2.49 | 2.49 | 2.49 | extracted | sign_unequal |

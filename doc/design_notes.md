@@ -202,6 +202,14 @@ The start-up deck had a 100 ns maximum step over all 1.3 ms. It now runs the 1.3
 
 The comparator's coarse sweeps now step 200 uV instead of 100 uV. The fine sweeps still cover 0.5 mV either side of the coarse crossing, so every trip point, delay and offset of the 20 samples and the nominal run at tt came out the same (38.316 and 38.45 ns, 35.335 to 45.38 ns, -5.50 to +7.13 mV at 3 sigma), with 126 000 Newton iterations a run against 159 000.
 
+### Result
+
+The third CI run (clean clone of ee7aded, empty HOME, nothing else running) ended SIGNOFF PASS on all three configurations in 633 s on 8 cores, of which the signoff runs took 10.2 minutes. They took 77.0 CPU minutes, and the 137 simulations 76.7 minutes of run time: offset 16.7, sign 11.1, linearity 9.9, sign_small 8.9, sign_unequal 7.7, the comparator's delay runs 6.2 with the fault's and the crossing corner's, start-up 5.7 with the crossing corner's, the model 3.8, convert 2.4, drift 2.0 and the rest 2.5. Because one run can take a fifth longer than another here, the figure to plan with is about 77 to 93 CPU minutes, under 100, and about 40 to 50 minutes of CI on 2 cores.
+
+### Nonlinearity at ss_cold was an artefact of an odd count
+
+The CI runs of the shortened decks gave 0.153 and 0.126 %FS of nonlinearity at ss_cold, against 0.485 in the CI run of 296f11a. At ss_cold the pulses at +-150 fF alternate by about +-0.4 us and the alternation does not decay (-5.60, -6.40, -5.61, -6.41 us and so on at -150 fF), and the old deck averaged 15 of them, an odd count, which biased each of those points by about 0.03 us. A run of the old deck at ss_cold with only the 200 ns step and KLU (`signoff sim`, scratch configuration) gave 0.461 from its 15 conversions a point, 0.121 from the first 14 of the same pulses, and 0.150 from the first 4 or the first 2. The even counts of the present deck measure the transfer, and the old figure overstated the nonlinearity. The alternation itself belongs to the open item on single conversions.
+
 ### How CI time is measured
 
 ngspice's `rusage` on this build reports wall time: two runs of one deck on one core each reported 209 s, against 102.6 s alone, for both "Total elapsed time" and "Total analysis time". Every deck therefore ends with `rusage all`, and `scripts/cpu_time.py` adds up each run's elapsed time per bench, which bounds the simulations' CPU time from above while no core runs two of them. `make test` also runs signoff under GNU time, whose user and system seconds are the CPU time of everything that the three configurations ran, simulations, flow, DRC and LVS together. Both are printed before the verdicts.
