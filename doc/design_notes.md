@@ -156,7 +156,7 @@ The same profile, with one thing changed at a time (points accepted/rejected, it
 | 1 us, device bypass | 3571 / 1009 | 17008 | first pulse 0.35 against 3.50 us |
 | 1 us, chgtol 1e-13 | 2291 / 568 | 11168 | 7.5863, 8.0987 us |
 
-The maximum step beyond 200 ns gains little, because the edges and the rejected steps remain, and at 500 ns the settled width moved by 0.4%. Slower bridge or CLK edges only spread the same inverter transitions over more steps. Bypass and a looser charge tolerance change the result. KLU gives the same points and widths within 0.4 ns but factors and loads the matrix faster: 24.5 s against 31.7 s for Sparse 1.3, ngspice's default here, at the 200 ns step. Single runs on this machine vary by up to 40% in time from one run to the next with the same iterations, so the table gives counts. The decks of the rows now use a 200 ns maximum step and KLU (benches/rig.inc), which alone took the tt runs of those decks from 2.8 to about 1.6 CPU minutes a simulated millisecond with eight runs side by side (linearity 11.2 minutes for 6.86 ms).
+The maximum step beyond 200 ns gains little, because the edges and the rejected steps remain, and at 500 ns the settled width moved by 0.4%. Slower bridge or CLK edges only spread the same inverter transitions over more steps. Bypass and a looser charge tolerance change the result. KLU gives the same points and widths within 0.4 ns but factors and loads the matrix faster: 24.5 s against 31.7 s for Sparse 1.3, ngspice's default here, at the 200 ns step. The same run alone on this machine took 36.3, 43.1 and 64.7 s on three occasions with the same iterations, so the table gives counts. The decks of the rows now use a 200 ns maximum step and KLU (benches/rig.inc), which alone took the tt runs of those decks from 2.8 to about 1.6 CPU minutes a simulated millisecond with eight runs side by side (linearity 11.2 minutes for 6.86 ms).
 
 ### What each deck needs to simulate
 
