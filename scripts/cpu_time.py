@@ -19,13 +19,16 @@ class LogError(Exception):
     """A simulation log that gives no run time."""
 
 
-def run_seconds(path):
-    """Seconds of one ngspice process, from the last elapsed-time line of its log."""
+def run_seconds(path, text=None):
+    """Seconds of one ngspice process, from the last elapsed-time line of its log (text, where
+    the caller has read it already)."""
     path = Path(path)
-    if not path.is_file():
-        raise LogError(f"{path}: no such log")
+    if text is None:
+        if not path.is_file():
+            raise LogError(f"{path}: no such log")
+        text = path.read_text(errors="replace")
     seconds = None
-    for line in path.read_text(errors="replace").splitlines():
+    for line in text.splitlines():
         match = ELAPSED.match(line.strip())
         if match:
             try:
@@ -53,12 +56,13 @@ def cpu_seconds(path):
 
 
 def simulation_logs(folder):
-    """Logs written by ngspice under folder: every .log whose text carries ngspice's banner."""
+    """(path, text) of the logs written by ngspice under folder: every .log whose text carries
+    ngspice's banner."""
     logs = []
     for path in sorted(Path(folder).rglob("*.log")):
         text = path.read_text(errors="replace")
         if any(BANNER.match(line) for line in text.splitlines()):
-            logs.append(path)
+            logs.append((path, text))
     return logs
 
 
@@ -79,10 +83,10 @@ def totals(folders):
         logs = simulation_logs(folder)
         if not logs:
             raise LogError(f"{folder}: no ngspice log")
-        for log in logs:
+        for log, text in logs:
             key = f"{folder.name}/{bench_of(log, folder)}"
             runs, seconds = benches.get(key, (0, 0.0))
-            benches[key] = (runs + 1, seconds + run_seconds(log))
+            benches[key] = (runs + 1, seconds + run_seconds(log, text))
     return benches, sum(seconds for _, seconds in benches.values())
 
 
