@@ -247,13 +247,15 @@ XMD2a cmgate cmgate md2_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58
 XMD2b md2_mid cmgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lower half
 
 * common-mode charge cancel
-* The cancel line falls about 0.3 us after chop rises, once E has risen, and rises as soon
+* The cancel line falls 0.27 to 0.51 us after chop rises (extracted), once E has risen, and rises as soon
 * as chop falls, before E falls. inx and inr then never dip below their level while E is
 * awaited, because a dip turns the common-gate devices fully on and empties gx.
 XMK1 delay chop starve vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ switch
-XMK2 starve ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 125 nA sets the delay
+XMK2a starve ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 125 nA, 1 of 3 discharging the delay node
+XMK2b starve ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 2 of 3
+XMK2c starve ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ mirror unit, 3 of 3
 XMK3 delay chop vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ fast reset
-XCK1 delay vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ delay, 0.29 to 0.45 us over corners
+XCK1 delay vss sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ with about 75 fF of drawn wiring, the cancel falls 0.27 to 0.51 us after chop
 XMK4 delayed delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long, little crowbar current
 XMK5 delayed delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ long, little crowbar current
 XMK6 cancel delayed vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the cancel capacitors

@@ -26,7 +26,7 @@ SWITCH_W, SWITCH_L = 0.5, 0.15
 SLOW_L = 2.0                          # delay line's second inverter
 DRIVER_N_W, DRIVER_P_W = 1.0, 2.0     # cancel line driver
 CANCEL_CAP = 15.0                     # XCKX and XCKR
-DELAY_CAP = 4.0                       # XCK1
+DELAY_CAP = 6.0                       # XCK1
 
 # layers
 DIFF, TAP, NWELL = (65, 20), (65, 44), (64, 20)
@@ -279,8 +279,10 @@ PARTNER = {}
 for first, second in PAIRS:
     PARTNER[first], PARTNER[second] = second, first
 
-# lines that swing with chop, kept at the channel tops and in the shielded columns
-CHOP_LINES = ["chop", "chopb", "chopt", "starve", "delay", "delayed", "cancel"]
+# lines that swing with chop, kept at the channel tops and in the shielded columns; the delay
+# node lies between the starve node, which follows it, and the shield, away from the delayed
+# line that its inverter drives, whose coupling once slowed the cancel fourfold
+CHOP_LINES = ["chop", "chopb", "chopt", "delayed", "cancel", "starve", "delay"]
 
 # In the switch rows the switched nets take the bottom in mirrored order (casp dx dr casn),
 # which keeps their stubs beside the chop gate stubs short. The delay line and cancel
@@ -325,7 +327,9 @@ nmos_bias = row([
     single("XMB1", "ibias", "ibias", "vss", BIAS_W, BIAS_L),
     single("XMB3", "pbias", "ibias", "vss", BIAS_W, BIAS_L),
     single("XMB13", "vcasp", "ibias", "vss", BIAS_W, BIAS_L),
-    single("XMK2", "starve", "ibias", "vss", BIAS_W, BIAS_L),
+    single("XMK2a", "starve", "ibias", "vss", BIAS_W, BIAS_L),
+    single("XMK2b", "starve", "ibias", "vss", BIAS_W, BIAS_L),
+    single("XMK2c", "starve", "ibias", "vss", BIAS_W, BIAS_L),
     single("XMB2", "ibias", "ibias", "vss", BIAS_W, BIAS_L),
     unit("XMB10", ["vcbot", "vcmid", "vcend", "vss"], "vc", BIAS_W, BIAS_L),
     dummy("vss", BIAS_W, BIAS_L),

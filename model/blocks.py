@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from parameters import Parameters
+
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
 
@@ -316,8 +318,6 @@ def comparator_noise(header, netlist, folder):
 
 def characterise(code=10, shared=None):
     """Parameters at the corner that signoff set. shared holds the runs that the code does not move."""
-    from vitra_model import Parameters
-
     header, netlist, folder = environment()
     if shared is None:
         shared = {}

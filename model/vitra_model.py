@@ -8,11 +8,12 @@ analysis.
 """
 
 import argparse
-import dataclasses
 import math
 import sys
 
 import numpy as np
+
+from blocks import SimulationError, characterise, transistor_gain
 
 V_EXCITE = 0.8            # V, step of E
 T_CLOCK = 20e-6           # s, CLK period; one window
@@ -22,27 +23,6 @@ EDGES = 4
 F_LOW = 1.0               # Hz, lower end of the noise integral
 FOLD_HARMONICS = 199      # odd harmonics of the chopper kept in the fold
 FULL_SCALE_FF = 200.0
-
-
-@dataclasses.dataclass
-class Parameters:
-    """What the block runs give at one corner. Currents and charges are per integrator side."""
-
-    corner: str
-    capacitance: float                 # F on each integrator node, every load in place
-    edge_dc_ff: np.ndarray             # dC of the edge runs
-    edge_step: np.ndarray              # V of V_d per excitation edge at each dC
-    node_voltage: np.ndarray           # V, the DAC sweep
-    i_d: np.ndarray                    # A of I_D at each node voltage
-    di_b: np.ndarray                   # A of dI_B at each node voltage
-    common_mode: float                 # V, the integrator's common mode
-    cmp_delay: float                   # s on the 10 mV/us ramp, worse direction
-    frequency: np.ndarray              # Hz of the noise runs
-    noise_chopped: dict                # A^2/Hz into one side, from blocks ahead of SA1
-    noise_direct: dict                 # A^2/Hz into one side, from blocks behind SA1
-    cmp_frequency: np.ndarray          # Hz of the comparator's noise run
-    cmp_noise: np.ndarray              # V^2/Hz at the comparator's input
-    noisy_resistors: int = 0           # poly resistors found making noise in the noise run
 
 
 class Model:
@@ -235,8 +215,6 @@ def figures(model):
 
 
 def main(argv=None):
-    from blocks import SimulationError, characterise, transistor_gain
-
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     parser.add_argument("run", choices=("bench", "transfer", "codes"))
     args = parser.parse_args(argv)

@@ -23,7 +23,8 @@ CHARACTERISTICS = [
     ("Sign-change latency", "+-10 to +-200 fF, mismatch at tt", ["sign_detection", "sign_unequal", "sign_small_mismatch"],
      "CLK periods", 1.0, "extracted"),
     ("Supply power", "converting, 1.8 V, tt", ["power"], "uW", 1.0, "extracted"),
-    ("Bias start-up", "to 5% of final current, 1 us and 1 ms ramps", ["bias_startup"], "us", 1.0, "extracted"),
+    ("Bias start-up, 1 us ramp", "to 5% of final current, after the ramp", ["bias_startup#0"], "us", 1.0, "extracted"),
+    ("Bias start-up, 1 ms ramp", "the same; 0 when settled before the ramp ends", ["bias_startup#1"], "us", 1.0, "extracted"),
     ("CMFB phase margin", "", ["cmfb_phase_margin"], "deg", 1.0, "extracted"),
     ("Input loop phase margin", "gx and gr", ["input_loop_phase_margin"], "deg", 1.0, "extracted"),
     ("Chopped DC differential current", "mean +- 3 sigma, 10 samples, tt", ["chop_current"], "nA", 1.0, "extracted"),
@@ -31,10 +32,17 @@ CHARACTERISTICS = [
     ("Comparator delay", "10 mV/us ramp", ["cmp_delay", "cmp_delay_mismatch"], "ns", 1.0, "schematic"),
     ("Comparator offset", "mean +- 3 sigma, 20 samples, tt", ["cmp_offset"], "mV", 1.0, "schematic"),
     ("Model gain against transistors", "same corner", ["model_gain"], "%", 1.0, "model"),
+    ("Edge charge transfer, 99.9%", "full-scale edge, from its CLK edge, both edges", ["edge_transfer"], "us", 1.0, "extracted"),
+    ("Third pulse after a step", "four same-sign steps at two phases, against pulses 6 to 8", ["settle_step"], "fF", 1.0, "extracted"),
+    ("Third pulse after reset", "+200 and -100 fF, against pulses 6 to 8", ["settle_reset"], "fF", 1.0, "extracted"),
+    ("Third pulse of a new sign", "+200 to -50 and -30 to +30 fF, against pulses 6 to 8", ["settle_sign"], "fF", 1.0, "extracted"),
 ]
 
 # rows of several cases (step sizes, ramps), where typ is the slowest case at tt
-SLOWEST_AT_TT = {"Sign-change latency", "Bias start-up"}
+SLOWEST_AT_TT = {"Sign-change latency", "Bias start-up, 1 us ramp", "Bias start-up, 1 ms ramp"}
+
+# A row named ROW#K takes the K-th value that ROW printed at each corner or sample, for a bench
+# that prints one figure for each of several cases (the start-up's fast ramp, then its slow one).
 
 SOURCES = {
     "extracted": "extracted camp, other blocks schematic",
@@ -80,9 +88,18 @@ def summary(values, rows, scale, slowest=False):
     """
     found = []
     for row in rows:
-        if row not in values:
-            raise TableError(f"row {row} has no value in the run")
-        found += [(where.strip(), value * scale) for where, value in values[row]]
+        name, _, index = row.partition("#")
+        if name not in values:
+            raise TableError(f"row {name} has no value in the run")
+        if index:
+            places = {}
+            for where, value in values[name]:
+                places.setdefault(where.strip(), []).append(value)
+            if any(len(printed) <= int(index) for printed in places.values()):
+                raise TableError(f"row {name}: a corner printed no value number {int(index) + 1}")
+            found += [(where, printed[int(index)] * scale) for where, printed in places.items()]
+        else:
+            found += [(where.strip(), value * scale) for where, value in values[name]]
     unknown = sorted({corner_of(where) for where, _ in found if corner_of(where) not in CORNERS})
     if unknown:
         raise TableError(f"rows {', '.join(rows)}: unknown corner {', '.join(unknown)}")
@@ -101,7 +118,8 @@ def number(value):
 
 def table(values, run_name):
     lines = [
-        f"Figures of the {run_name}. Typ is the mean at tt, and for the latency and the start-up the slowest case at tt.",
+        f"Figures of the {run_name}. Typ is the mean at tt, and for the latency and the start-up the slowest case at tt. "
+        "The third-pulse rows give the event of largest error at each corner.",
         "",
         "| parameter | conditions | min | typ | max | unit | source |",
         "|---|---|---|---|---|---|---|",

@@ -142,12 +142,101 @@ def listing(wave):
     return rows
 
 
+# The settling rows: which changes each deck makes and measures, and how often. A change
+# that is not listed (a setup step to the next starting level) is not measured.
+SETTLE_EVENTS = {
+    "settle_step": ("step", {(70.0, 100.0): 2, (100.0, 70.0): 2, (200.0, 50.0): 2, (-10.0, -40.0): 2}),
+    "settle_sign": ("sign", {(200.0, -50.0): 1, (-30.0, 30.0): 1}),
+    "settle_reset": ("reset", {200.0: 1, -100.0: 1}),
+}
+SETTLED = slice(5, 8)  # pulses six to eight after the event give the settled width
+
+
+def changes(wave):
+    """(time, dC before, dC after) of every step of dC; a step's ramp counts once."""
+    time, dc = wave["time"], wave.get("v(dcf)")
+    if dc is None:
+        raise WaveformError("the waveform has no v(dcf) column, so dC is unknown")
+    moving = np.abs(np.diff(dc)) > 0.01
+    found = []
+    index = 0
+    while index < len(moving):
+        if moving[index]:
+            end = index
+            while end + 1 < len(moving) and moving[end + 1]:
+                end += 1
+            found.append((float(time[index]), round(float(dc[index]), 3), round(float(dc[end + 1]), 3)))
+            index = end + 1
+        else:
+            index += 1
+    return found
+
+
+def settle(wave, mode, expected):
+    """Error in fF of the first five pulses after each expected event against the mean of
+    pulses six to eight, at the gain fitted through those means (the bench's own gain).
+    mode "step" and "sign" take events from the steps of dC, keyed (old, new), and "reset"
+    from the releases of rst_n, keyed by dC; "sign" counts only pulses of the new sign."""
+    time = wave["time"]
+    level = 0.5 * float(np.max(wave["v(clk)"]))
+    releases = [float(t) for t in crossings(time, wave["v(rst_n)"], level, True)]
+    if not releases:
+        raise WaveformError("rst_n is never released")
+    steps = changes(wave)
+    if mode == "reset":
+        dc = wave["v(dcf)"]
+        events = [(release, round(float(dc[np.searchsorted(time, release)]), 3)) for release in releases]
+        keys = [new for _, new in events]
+    else:
+        events = [(when, new) for when, old, new in steps if (old, new) in expected]
+        keys = [(old, new) for _, old, new in steps if (old, new) in expected]
+    for key, count in expected.items():
+        if keys.count(key) != count:
+            raise WaveformError(f"event {key}: found {keys.count(key)} times, the deck should make it {count}")
+    if len(keys) != sum(expected.values()):
+        raise WaveformError(f"found events {keys}, expected {sorted(expected)}")
+
+    # every step of dC and every release ends the stretch of the event before it
+    bounds = [when for when, _, _ in steps] + releases
+    measured = []
+    for (when, new), key in zip(events, keys):
+        until = min([bound for bound in bounds if bound > when] + [float(time[-1])])
+        # windows are counted from the last release at or before the event, up to the next one
+        opened = max(release for release in releases if release <= when)
+        closed = min([release - 1e-6 for release in releases if release > opened] + [float(time[-1])])
+        stretch = {name: column[(time >= opened - 1e-6) & (time <= closed)] for name, column in wave.items()}
+        found, _ = pulses(stretch)
+        widths = [p.width for p in found if when < p.start < until and (mode != "sign" or p.width * new > 0)]
+        if len(widths) < SETTLED.stop:
+            raise WaveformError(f"event {key} at {when * 1e6:.2f} us: {len(widths)} pulses before the next event, "
+                                f"{SETTLED.stop} needed")
+        measured.append((new, widths))
+    levels = np.array([new for new, _ in measured])
+    settled = np.array([np.mean(widths[SETTLED]) for _, widths in measured])
+    if len(set(levels.tolist())) < 2:
+        raise WaveformError("the gain needs settled widths at two levels of dC or more")
+    gain = float(np.polyfit(levels, settled, 1)[0])
+    if not gain > 0:
+        raise WaveformError(f"the settled widths give a gain of {gain * 1e9:.4g} ns/fF, not positive")
+    figures = [("gain_ns_per_ff", gain * 1e9)]
+    errors = {"first": [], "second": [], "third": [], "fourth": [], "fifth": []}
+    for (new, widths), reference in zip(measured, settled):
+        figures.append(("level_ff", new))
+        for number, name in enumerate(errors):
+            error = (widths[number] - reference) / gain
+            errors[name].append(error)
+            figures.append((f"{name}_ff", error))
+    for name, values in errors.items():
+        figures.append((f"{name}_worst_ff", worst(values, 0.0)))
+    return figures
+
+
 FIGURES = {"convert": convert, "linearity": linearity, "sign": latency, "offset": offset}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted([*FIGURES, "drift", "listing"]))
+    parser.add_argument("bench", choices=sorted([*FIGURES, *SETTLE_EVENTS, "drift", "listing"]))
     parser.add_argument("waveform", nargs="?", help="wrdata file; default: pwm.txt in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -159,6 +248,8 @@ def main(argv=None):
         elif args.bench == "listing":
             print("\n".join(listing(read_waveform(args.waveform or folder / "pwm.txt"))))
             return 0
+        elif args.bench in SETTLE_EVENTS:
+            figures = settle(read_waveform(args.waveform or folder / "pwm.txt"), *SETTLE_EVENTS[args.bench])
         else:
             figures = FIGURES[args.bench](read_waveform(args.waveform or folder / "pwm.txt"))
     except WaveformError as error:

@@ -16,8 +16,14 @@ def write_values(path, rows):
 
 
 def every_row(value=1.0):
-    rows = {row for _, _, names, _, _, _ in CHARACTERISTICS for row in names}
-    return [(row, corner, value) for row in sorted(rows) for corner in ("tt", "ss_cold", "ff_hot")]
+    # a row named ROW#K stands for the K-th value of ROW, so ROW prints K + 1 values a corner
+    counts = {}
+    for _, _, names, _, _, _ in CHARACTERISTICS:
+        for name in names:
+            row, _, index = name.partition("#")
+            counts[row] = max(counts.get(row, 1), int(index or 0) + 1)
+    return [(row, corner, value) for row in sorted(counts) for corner in ("tt", "ss_cold", "ff_hot")
+            for _ in range(counts[row])]
 
 
 def test_pulse_and_gain_of_a_known_run(tmp_path):
@@ -54,6 +60,25 @@ def test_samples_give_their_bounds(tmp_path):
         ("offset", "tt, 3sigma of 30 samples", -6.9), ("offset", "tt, 3sigma of 30 samples", 6.1),
     ]))
     assert summary(values, ["offset"], 1.0) == pytest.approx((-6.9, -0.4, 6.1))
+
+
+def test_numbered_value_of_each_corner(tmp_path):
+    # the start-up bench prints the fast ramp's figure, then the slow ramp's, at each corner
+    values = read_values(write_values(tmp_path / "values.csv", [
+        ("bias_startup", "tt", 0.17), ("bias_startup", "tt", 0.0), ("bias_startup", "ss_cold", 0.38),
+        ("bias_startup", "ss_cold", 0.03), ("bias_startup", "ff_hot", 0.31), ("bias_startup", "ff_hot", 0.0),
+    ]))
+    assert summary(values, ["bias_startup#0"], 1.0, slowest=True) == pytest.approx((0.17, 0.17, 0.38))
+    assert summary(values, ["bias_startup#1"], 1.0, slowest=True) == pytest.approx((0.0, 0.0, 0.03))
+    assert summary(values, ["bias_startup"], 1.0) == pytest.approx((0.0, 0.085, 0.38))
+
+
+def test_a_missing_numbered_value_fails(tmp_path):
+    values = read_values(write_values(tmp_path / "values.csv", [
+        ("bias_startup", "tt", 0.17), ("bias_startup", "tt", 0.0), ("bias_startup", "ss_cold", 0.38),
+    ]))
+    with pytest.raises(TableError, match="no value number 2"):
+        summary(values, ["bias_startup#1"], 1.0)
 
 
 def test_a_missing_row_fails(tmp_path):

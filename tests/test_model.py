@@ -9,7 +9,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 import blocks  # noqa: E402
-from vitra_model import Model, Parameters, cmfb_held, gain_error, sampled_difference  # noqa: E402
+from parameters import Parameters  # noqa: E402
+from vitra_model import Model, cmfb_held, gain_error, sampled_difference  # noqa: E402
 
 CASES = ROOT / "tests" / "cases" / "model"
 

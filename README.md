@@ -66,17 +66,17 @@ The flow rows time the logic at the kit's slow and fast Liberty in one run. The 
 
 CK2 goes high at the first CLK rising edge after rst_n is released, so the first whole CLK period after release is a CK2-high window, and windows alternate from there. A pulse in a CK2-low window means dC > 0, a pulse in a CK2-high window dC < 0. A pulse that fills its whole window marks over-range, and the integrator is then reset in the first half of the next window. The excitation E must change 50 to 200 ns after each CLK edge (high while CLK is high) so that the chopper has switched before the charge arrives. rst_n must be asserted after any stop of CLK, because a stopped clock freezes the steering and the integrator winds away.
 
-Every pulse removes charge that the sensor delivered, so the sum of the signed pulses is exact, but a single pulse carries the edges since the last one and some pulses do not give the magnitude. Read the magnitude from the fourth pulse after any of the events below, or better from a mean over several conversions. Single pulses from the fourth on are within about 2% of the settled width, and the records in doc/records (`make records`, tt) show each case conversion by conversion.
+Every pulse removes charge that the sensor delivered, so the sum of the signed pulses is exact, but a single pulse carries the edges since the last one and some pulses do not give the magnitude. Read the magnitude from the fifth pulse after any of the events below, or better from a mean over several conversions. In the settling decks at tt, ss_cold and ff_hot (steps of +70 to +100, +100 to +70, +200 to +50 and -10 to -40 fF at two phases against CLK, reset at +200 and -100 fF, and changes of sign from +200 to -50 and -30 to +30 fF; `signoff sim` runs before the CI run, extracted amplifier) the fifth pulse was within 0.66 fF of the settled width and the fourth within 1.04 fF, and after reset the third was within 0.32 fF. The records in doc/records (`make records`, tt) show each case conversion by conversion.
 
-| event | first pulses after it | record |
+| event | first pulses after it (tt) | record |
 |---|---|---|
-| reset | 3.50, 9.39, 7.88, 7.96 us at +200 fF | clockstop |
-| over-range, then -200 fF | +13.02 (old sign), -12.96, -5.91, -8.05 us | overrange |
-| new sign, +300 to -200 fF | -3.59, -9.36, -7.88, -7.95 us | overrange |
-| step of more than about 100 fF toward a small value | +200 to +10 fF: -0.37 (other sign), +0.32, +0.40 us | samesign |
+| reset | 4.76, 8.11, 7.94, 7.95 us at +200 fF | clockstop |
+| over-range, then -200 fF | +13.02 (old sign), -12.96, -5.90, -8.05, -7.94 us | overrange |
+| new sign, +300 to -200 fF | -4.81, -8.10, -7.94, -7.94 us | overrange |
+| step of more than about 100 fF toward a small value | +200 to +10 fF: -0.36 (other sign), +0.32, +0.40, +0.40 us | samesign |
 | a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Single conversions ring after a change, because part of an edge's charge can arrive after the pulse has ended. From +70 to +100 fF the pulses were 3.35, 4.14, 3.86, 4.02, 3.93, 3.98 us against 3.97 us (points record), and from +200 to +50 fF 1.17, 2.19, 1.94, 1.96 us (samesign record). This is an open item of the current amplifier. Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.079, +0.001 and +0.080 us at -2, 0 and +2 fF, deadband record).
+Single conversions ring after a change, because the rising edge's charge reaches the integrator over about 5.6 us (99.9%, 1.37 us to half) and pulses of 30 to 50 fF (1.2 to 2 us) end while it arrives. From +200 to +50 fF the pulses were 1.49, 2.17, 1.94, 2.01 us (samesign record), and the third pulse after a change misses the project's own 1 fF rows by up to 3.4 fF (signoff/pending). Steps between 70 and 100 fF settle by the third pulse: 3.58, 4.00, 3.98, 3.98 us from +70 to +100 fF against 3.98 us (points record). Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.076, +0.003 and +0.083 us at -2, 0 and +2 fF, deadband record).
 
 ## Building and testing
 

@@ -67,18 +67,18 @@ CK2 is CLK divided by two, and goes high at the first rising CLK edge after rst_
 
 ## Reading single conversions
 
-The mean of the signed pulses follows dC exactly, because every pulse removes charge that the sensor delivered. A single pulse, however, carries the edges that arrived since the last pulse ended, so some pulses do not give the magnitude. Read the magnitude from the fourth pulse after any of the events below, or from a mean over several conversions. From the fourth pulse on, single pulses are within about 2% of the settled width.
+The mean of the signed pulses follows dC exactly, because every pulse removes charge that the sensor delivered. A single pulse, however, carries the edges that arrived since the last pulse ended, so some pulses do not give the magnitude. Read the magnitude from the fifth pulse after any of the events below, or from a mean over several conversions. In the settling decks at tt, ss_cold and ff_hot the fifth pulse after a step, a reset or a change of sign was within 0.66 fF of the settled width, the fourth within 1.04 fF, and after reset the third within 0.32 fF (`signoff sim` runs of settle_step, settle_reset and settle_sign before the CI run, extracted current amplifier).
 
 | event | first pulses after it (tt) | record |
 |---|---|---|
-| reset | 3.50, 9.39, 7.88, 7.96 us at +200 fF | clockstop |
-| over-range, then -200 fF | +13.02 (old sign), -12.96, -5.91, -8.05 us | overrange |
-| new sign, +300 to -200 fF | -3.59, -9.36, -7.88, -7.95 us | overrange |
-| a step of more than about 100 fF toward a small value | +200 to +10 fF: -0.37 (other sign), +0.32, +0.40 us | samesign |
+| reset | 4.76, 8.11, 7.94, 7.95 us at +200 fF | clockstop |
+| over-range, then -200 fF | +13.02 (old sign), -12.96, -5.90, -8.05, -7.94 us | overrange |
+| new sign, +300 to -200 fF | -4.81, -8.10, -7.94, -7.94 us | overrange |
+| a step of more than about 100 fF toward a small value | +200 to +10 fF: -0.36 (other sign), +0.32, +0.40, +0.40 us | samesign |
 | a pulse over 10 us | the next pulse is about one edge short | overrange |
 | a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Single conversions also ring after a change, because part of an edge's charge can arrive after a pulse has ended: from +70 to +100 fF the pulses were 3.35, 4.14, 3.86, 4.02, 3.93 and 3.98 us against a settled 3.97 us (points record). The records are the runs of `make records` at tt (extracted current amplifier, other blocks schematic) listed in doc/records, made with the present comparator.
+Single conversions ring after a change, because the charge of the edge that opens the active window reaches the integrator over a few microseconds (at tt half of it after 1.37 us and 99.9% after 5.6 us), and pulses of 30 to 50 fF end while it arrives: from +200 to +50 fF the pulses were 1.49, 2.17, 1.94 and 2.01 us (samesign record), and the third pulse after a step to 40 or 50 fF was up to 3.4 fF from the settled width. Steps between 70 and 100 fF settle by the third pulse: 3.58, 4.00, 3.98 and 3.98 us from +70 to +100 fF against a settled 3.98 us (points record). The records are the runs of `make records` at tt (extracted current amplifier, other blocks schematic) listed in doc/records.
 
 ## Over-range
 
@@ -86,7 +86,7 @@ Between 250 fF and about 390 fF at code 10 the pulse passes its window's second 
 
 ## Small dC
 
-Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs. The charge is kept, so the mean signed width still follows dC through zero with no dead band: -0.079, +0.001 and +0.080 us at -2, 0 and +2 fF (deadband record, tt).
+Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs. The charge is kept, so the mean signed width still follows dC through zero with no dead band: -0.076, +0.003 and +0.083 us at -2, 0 and +2 fF (deadband record, tt).
 
 ## DAC code
 

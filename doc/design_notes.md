@@ -68,7 +68,7 @@ The first extracted camp gave the converter -5.26 and -4.21 fF of offset at tt, 
 
 Single conversions at +50 fF came out 1.09, 2.52, 1.74, 2.14, 1.89, 2.02 and 1.95 us after the first window (offset bench, extracted, tt, nominal), a ringing with a pole near -0.5, where the plan expects a memory pole between +0.05 and -0.15. V_d in an inactive half period of a 50 fF run shows why: the 5 mV of an edge arrives nothing for about 1 us, then ramps and is complete about 2.5 us after the edge, for both edges. The amplifier is class A. On a rising edge its gate line gx (about 5.4 pF of mirror gates, 1.5 pF of MIM and 0.3 pF of wiring) is raised by the 0.5 uA of its sources before the mirror takes the charge, and on a falling edge the output sinks can only fall from 250 nA to zero. A pulse shorter than the arrival ends before its own window's edge has arrived, and the rest goes to the next conversion. Where the pulse ends inside the ramp, a short pulse leaves more for the next one, which is the ringing. At 10 fF the pulse ends before any of the edge arrives, every time, so nothing rings; at 100 fF and above the pulse outlasts the ramp.
 
-The sum of the pulses is exact, so the linearity, offset and sign rows hold. The amplifier of the third chopped-current attempt below (bleeders and a delayed common-mode cancel) moved the ringing rather than removing it. At +50 fF after +200 fF the pulses are now 1.17, 2.19, 1.94 and 1.96 us (samesign record), but a step from +70 to +100 fF now rings at 3.35, 4.15, 3.85, 4.02, 3.93 and 3.98 us against 3.96 us (points record), where the first amplifier settled at once, and the second pulse after reset is 9.40 us against 7.95 us (clockstop record). The fourth pulse after each recorded event is within about 2% of the settled width. The cause of the ringing at 100 fF was not traced. It is left open.
+The sum of the pulses is exact, so the linearity, offset and sign rows hold. The amplifier of the third chopped-current attempt below (bleeders and a delayed common-mode cancel) moved the ringing rather than removing it. At +50 fF after +200 fF the pulses are now 1.17, 2.19, 1.94 and 1.96 us (samesign record), but a step from +70 to +100 fF now rings at 3.35, 4.15, 3.85, 4.02, 3.93 and 3.98 us against 3.96 us (points record), where the first amplifier settled at once, and the second pulse after reset is 9.40 us against 7.95 us (clockstop record). The fourth pulse after each recorded event is within about 2% of the settled width. The cause of the ringing at 100 fF was not traced here; it is traced in "Single conversions after a change" below.
 
 ### Chopped DC current of the amplifier over its row
 
@@ -213,3 +213,46 @@ The CI runs of the shortened decks gave 0.153 and 0.126 %FS of nonlinearity at s
 ### How CI time is measured
 
 ngspice's `rusage` on this build reports wall time: two runs of one deck on one core each reported 209 s, against 102.6 s alone, for both "Total elapsed time" and "Total analysis time". Every deck therefore ends with `rusage all`, and `scripts/cpu_time.py` adds up each run's elapsed time per bench, which bounds the simulations' CPU time from above while no core runs two of them. `make test` also runs signoff under GNU time, whose user and system seconds are the CPU time of everything that the three configurations ran, simulations, flow, DRC and LVS together. Both are printed before the verdicts.
+
+## Single conversions after a change
+
+### Trace of one edge's charge
+
+benches/edge_transfer.sp runs two copies of the front end (bias, amplifier, integrator, DAC and comparator as a load), one with the sensor at +dC and one at rest, with CLK as chop, E 100 ns after each CLK edge, the steering of an inactive window and the integrator released 0.5 us before the falling edge at 40 us. V_d of the copy at rest is subtracted, so what remains is the charge of dC alone. It prints the dead time (1% of the edge's step), the times to 50%, 90% and 99.9% from the CLK edge, and it writes V_d, gx, gr, inx, inr and the cancel line. Run with the extracted amplifier of the committed layout (`signoff sim` of the bench in a scratch configuration, at dC = 30, 50, 100 and 200 fF):
+
+| corner | edge | dead time | 50% | 90% | 99.9% |
+|---|---|---|---|---|---|
+| tt | falling | 0.36 us | 1.06 to 1.08 us | 1.88 to 1.92 us | 4.96 to 5.04 us |
+| tt | rising | 1.05 to 1.09 us | 3.94 to 4.06 us | 5.07 to 5.08 us | 8.22 to 8.24 us |
+| ss_cold | falling | 0.39 us | 1.16 to 1.19 us | 2.04 to 2.09 us | 5.34 to 5.48 us |
+| ss_cold | rising | 1.18 to 1.22 us | 2.69 to 5.03 us | 6.51 to 6.57 us | 9.66 to 9.69 us |
+
+The arrival does not depend on dC: from 30 to 200 fF every time moved by under 0.15 us, except the rising edge's 50% point at ss_cold, which falls in a flat part of the curve. So no differential slewing sets it. The traces show what does: the cancel line fell 1.37 us after chop rose at tt and 1.71 us at ss_cold, where the cell's comment and the schematic give 0.35 us at tt. Until then both inputs sat 0.25 V above their level with E's charge on them, the common-gate devices were off, and the sources slewed gx and gr up to 0.86 and 0.82 V. When the cancel fell, the inputs were driven to 0.37 V, the common-gate devices emptied gx and gr to 0.58 and 0.43 V, and the mirrors stopped until the sources had recharged them, about 4 us later. The differential charge came in two parts, as seen in the converter before: a part while the cancel was awaited and the rest once gx and gr had recovered.
+
+The cause was the drawn delay line. In the extracted cell the delay node carried 76 fF of wiring, against about 40 fF of MIM and gates that the starved 125 nA discharges on the schematic, and 27 fF of it lay beside the delayed line, the output of the inverter that the delay node drives, so the starved current also had to swing that capacitance against the inverter's own gain. The delay and delayed bus columns were neighbours, and so were their tracks in each channel.
+
+### The delay line redrawn
+
+The lines in the chop channel now run chop, chopb, chopt, delayed, cancel, starve, delay, so the delay node lies between the starve node, which follows it while the switch is on, and the vss shield. The starve source is three units (375 nA) and the delay capacitor 6 by 6 um, so the drawn wiring, now 74 fF with none to the delayed line, is less of the delay. The extracted cancel line falls 0.35 us after chop rises at tt, 0.51 us at ss_cold and 0.27 us at ff_hot (the edge_transfer bench's traces), later than E's latest edge (200 + 20 ns after CLK) at every corner. The layout passes DRC and LVS (signoff/camp.toml), at 111,370 um2.
+
+The edge's charge now arrives as on the schematic, for both edges: at tt the falling edge gives 0.36, 1.07, 1.92 and 5.04 us (dead time, 50, 90 and 99.9%) and the rising edge 0.57, 1.37, 2.38 and 5.62 us; at ss_cold the rising edge's 99.9% is at 6.31 us and at ff_hot at 4.89 us. In the converter (`signoff sim` of the records at tt) the step from +70 to +100 fF now gives 3.584, 3.999, 3.978 and 3.980 us against 3.980 us settled, where it gave 3.35, 4.14, 3.86 and 4.02 us, and the second pulse after reset at +200 fF is 8.108 us against 7.952 us, where it was 9.39 us.
+
+### What still rings
+
+The settling rows' decks, run at each corner on the redrawn cell (third pulse, worst event, in fF): settle_step 2.72 at tt, 3.36 at ss_cold and 2.80 at ff_hot; settle_sign 2.49, 2.63 and -1.45; settle_reset -0.20, -0.32 and -0.31. Pulse by pulse, the events that still miss are the steps to 30 to 50 fF, whose pulses (1.2 to 2 us) end while the rising edge's charge arrives: +200 to +50 fF at the first phase gave +53.8, -7.3, +2.4, -0.7 and +0.3 fF for pulses one to five at tt, and -10 to -40 fF at the second phase +25.6, -9.0, +2.7, -1.0 and +0.5 fF, a pole near -0.35. The steps between 70 and 100 fF are within 0.25 fF from the third pulse on, at every corner. The fourth pulse after every event is within 1.04 fF and the fifth within 0.66 fF at every corner, so the rule for single readings moves from the fourth pulse within 2% to the fifth pulse within 1 fF.
+
+What remains is the speed of the input loop itself. Its unity-gain frequency is 154 kHz at tt (phase margin 66 degrees, input_loop bench), set by the mirror's transconductance against the gate capacitance on gx, with the common-gate device's pole, gm over the 3.6 pF of the input node, about 2.2 times higher. Three attempts to make it faster were run on the schematic amplifier at tt unless said. Where a capacitor of 70 fF was added on the delay node, the schematic's cancel fell 0.33 us after chop, as the drawn cell's does; without it, the schematic's delay node has no wiring and the cancel fell at 0.09 to 0.16 us.
+
+1. The whole amplifier at twice its bias (one diode unit for ibias), without the 70 fF, so the cancel fell 0.09 us after chop, before E: 50% of the rising edge at 0.84 us and 99.9% at 3.44 us, settle_step 0.66 and settle_sign -0.99 fF, a chopped DC current of -3.36 to +4.93 nA at mean +- 3 sigma over 10 samples (-3.19 to +3.16 nA for the present schematic; the drawn cell has given about a quarter more than its schematic), and 4.2 to 4.9 uA in the amplifier. Not taken: the chopped-current row would not hold, and the timer would fire before a late E.
+2. A third less gate on gx, with the 70 fF: mirror and sink units of two devices in series instead of three, and tails of two w=0.9 l=6 (input loop 291 kHz and phase margin 55 degrees, 54 at ss_cold; CMFB 56.8 degrees at ff_hot; chopped current -3.34 to +3.10 nA). settle_sign -1.18 fF, against -2.24 fF for the present schematic with the same 70 fF, and settle_step 2.57 fF: the steps to 50 fF settle by the third pulse, but the steps to 30 and 40 fF still ring with a pole near -0.3. Not taken: no row is met by it, and it needs the mirror array drawn again.
+3. A fast loop, with the 70 fF: mirror and sink units of one device, tails of one w=0.9 l=6, and ten source units and eight bleeder stacks a side (1.25 uA in each common-gate device, 250 nA still in the mirror). The input loop reached 731 kHz with 47.5 degrees of phase margin (45.6 at ss_cold, 50.6 at ff_hot), and settle_sign gave -0.13 fF. But this loop takes E's common-mode charge in before the cancel falls, and the cancel then drives both inputs about 0.14 V below their level, which empties gx and gr for about 2 us: 99.9% of the edge took 3.16 and 4.35 us, settle_step gave 10.3 fF (+100 to +70 fF, where single pulses alternated), and the larger source and bleeder currents gave a chopped DC current of -6.09 to +5.92 nA over 10 samples. Not taken.
+
+So the ringing comes from a class-A input loop that is both slow and fed a common-mode charge that a timed cancel can only meet late, because E's edge comes 50 to 200 ns after CLK. Settling by the third pulse needs the loop several times faster at the same chopped current, and with it a common-mode cancel that acts at E's edge rather than at a time after CLK. That is a change of the amplifier's architecture, so settle_step, settle_sign and edge_transfer stay open (signoff/pending) with the figures above.
+
+### The edge-transfer row's limit
+
+With an arrival that is one exponential of time constant T after the dead time, the pole that it adds to the loop at a pulse of width tau is about -(tau/4T) exp(-(tau - t_dead)/T). For the steps of the settling rows, whose shortest pulses are 1.2 us (30 fF), to keep that under about 0.15 with a dead time of 0.35 us, T must be under about 0.3 us, so 99.9% arrives within about 2.5 us of the CLK edge. The row's limit is 2.5 us on both edges, and the bench prints the dead time and the 50% and 90% times beside it. In the attempts above the 50% time followed the settling results more closely than the 99.9% time, because a late common-mode disturbance can hold the last 0.1% back after most of the charge is in.
+
+### CPU time of the new rows
+
+At each corner, settle_step (3.405 ms) took 323 to 352 s of run time, settle_sign (1.125 ms) about 100 to 109 s, settle_reset (785 us) 91 to 96 s and edge_transfer 35 s, about 29 minutes over the three corners with other runs beside them. The linearity, offset and sign decks were not shortened, because single conversions do not yet settle by the third pulse.
