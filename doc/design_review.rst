@@ -179,8 +179,8 @@ those of ``signoff/vitra.toml``, which CI judges at every corner.
      - None in the circuit: the amplifier's term would need ten times less chopped current than
        matching gives. The pulse is charge that the sensor delivered, and the rule for single
        readings skips it.
-     - ``make records``: samesign (+200 to +10, +200 to +50 and -200 to -10 fF), -0.34 us
-       and then +0.29 us after +200 to +10 fF.
+     - ``make records``: samesign (+200 to +10, +200 to +50 and -200 to -10 fF), -0.36 us
+       and then +0.32 us after +200 to +10 fF.
    * - R18
      - serious
      - A pulse over 10 us takes its window's second edge, so the next pulse is about one edge
@@ -203,13 +203,18 @@ those of ``signoff/vitra.toml``, which CI judges at every corner.
        conversion, so single conversions ring. With the first drawn amplifier the pulses at
        50 fF after a step from 200 fF were 1.09, 2.52, 1.74, 2.14, 1.89 and 2.02 us against
        2.0 us. Means and sums are exact.
-     - The amplifier now has bleeders and a delayed common-mode cancel (the third
-       chopped-current attempt in the design notes). The ringing at 50 fF fell (1.17, 2.19,
-       1.94, 1.96 us), but a step from 70 to 100 fF now rings (3.35, 4.15, 3.85, 4.02 us
-       against 3.96 us). The README's rule for single readings asks for the fourth pulse
-       after an event. Listed as open.
-     - offset (listing of the +-50 fF conversions); ``make records``: samesign, points,
-       clockstop, overrange.
+     - The amplifier has bleeders and a delayed common-mode cancel (the third
+       chopped-current attempt in the design notes). Traced with edge_transfer: the drawn
+       delay line made the cancel fall 1.37 us after chop instead of 0.35 us, which split the
+       rising edge's charge in two. The line is redrawn (0.27 to 0.51 us over corners), and a
+       step from 70 to 100 fF now settles by the third pulse (3.58, 4.00, 3.98 us against
+       3.98 us). Steps to 30 to 50 fF still ring with a pole near -0.35, because the input
+       loop is slow (154 kHz at tt), so the third pulse after a step or a change of sign is up
+       to 3.38 fF off, and the rule for single readings asks for the fifth pulse. Three
+       attempts to make the loop faster are in the design notes; edge_transfer, settle_step
+       and settle_sign are listed as open.
+     - edge_transfer; settle_step, settle_reset and settle_sign at every corner (CI run of
+       16b9dff); ``make records``: samesign, points, clockstop, overrange.
 
 Below about 5 fF the polarity may alternate, with a short pulse of the other sign, but the charge
 is kept and the mean signed width follows dC. ``make records``: deadband at 0, +-2 and +-5 fF.

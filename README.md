@@ -24,33 +24,37 @@ The logic reads the comparator at every rising CLK edge, in the sense of the pol
 
 ## Results
 
-The figures are from the `signoff run` that `.ci/run` made on a clean clone of commit ee7aded with an empty HOME on 2026-12-24, with nothing else running. It ended SIGNOFF PASS on signoff/vitra.toml, signoff/camp.toml and signoff/vitra_crossings.toml in 633 s on 8 cores. The three signoff runs took 77.0 CPU minutes (GNU time), and the 137 simulations 76.7 minutes of run time (`scripts/cpu_time.py`, printed by `make test`), so a machine of 2 cores needs about 40 minutes. The two runs before it, of the first cuts of the decks, took 98.5 and 102.6 CPU minutes, and identical decks took up to 21% longer in one run than in another on this machine (doc/design_notes.md, CI time). "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench. doc/datasheet.md describes the IP to a user, with its table of electrical characteristics from the same run.
+The figures are from the `signoff run` that `.ci/run` made on a clean clone of commit 16b9dff with an empty HOME on 2026-12-24, with nothing else running. It ended SIGNOFF PASS on signoff/camp.toml and signoff/vitra_crossings.toml and SIGNOFF OPEN on signoff/vitra.toml, whose only misses are the three rows of the project's own on single conversions listed in signoff/pending (edge_transfer, settle_step and settle_sign). The whole of `.ci/run` took about 20.5 minutes on 8 cores, of which the signoff runs took 18.5 minutes and 132.1 CPU minutes (GNU time), and the 149 simulations 132.0 minutes of run time (`scripts/cpu_time.py`, printed by `make test`). That is over the 100 CPU minutes that CI is planned for: the new settling and edge-transfer rows took 33.4 minutes, and the decks that did not change took 28% longer than in the CI run of ee7aded, with the same Newton iterations, because this machine ran slower (doc/design_notes.md, Single conversions after a change). "Extracted" means that the current amplifier is simulated from its drawn layout (capacitance-only extraction) and the other blocks from their schematics with estimated wire loads. "Schematic" means that no drawn block takes part. The logic runs in d_cosim in every converter bench. doc/datasheet.md describes the IP to a user, with its table of electrical characteristics from the same run.
 
 | row | limit | tt | ss_cold | ff_hot | netlist | bench |
 |---|---|---|---|---|---|---|
-| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.96 us | 8.01 us | 7.94 us | extracted | convert |
-| nonlinearity, 9 points | 1 %FS | 0.38 %FS | 0.13 %FS | 0.29 %FS | extracted | linearity |
+| full-scale pulse, +-200 fF, code 10 | 4 to 10 us | 7.95 us | 8.01 us | 7.93 us | extracted | convert |
+| nonlinearity, 9 points | 1 %FS | 0.073 %FS | 0.082 %FS | 0.036 %FS | extracted | linearity |
 | sign detection latency, 10 to 200 fF at 4 edge phases | 4 periods | 2.49 | 2.49 | 2.49 | extracted | sign |
-| resolution per conversion (estimate from .noise) | 1 fF rms | 0.644 fF | 0.624 fF | 0.679 fF | model | model |
-| resolution, stretch (not met) | 0.5 fF rms | 0.644 fF | 0.624 fF | 0.679 fF | model | model |
-| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -6.78 to +5.99 fF | | | extracted | offset |
-| full-scale drift, 0 to 70 C | 2 % | 0.19 % | | | extracted | drift |
+| resolution per conversion (estimate from .noise) | 1 fF rms | 0.643 fF | 0.624 fF | 0.679 fF | model | model |
+| resolution, stretch (not met) | 0.5 fF rms | 0.643 fF | 0.624 fF | 0.679 fF | model | model |
+| zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -4.39 to +4.47 fF | | | extracted | offset |
+| full-scale drift, 0 to 70 C | 2 % | 0.25 % | | | extracted | drift |
 | CMFB phase margin | 50 deg | 58.6 deg | 59.3 deg | 54.7 deg | extracted | cmfb |
-| supply power | 36 uW | 16.6 uW | | | extracted | power |
-| bias start-up, 1 us and 1 ms ramps | 100 us | 0.17 us | 0.38 us | 0.38 us | extracted | startup |
-| model gain against a two-point transistor run | 3 % | 0.59 % | 0.21 % | 0.74 % | model | model |
+| supply power | 36 uW | 17.0 uW | | | extracted | power |
+| bias start-up, 1 us ramp (the 1 ms ramp settles before its end, 0 us, at every corner) | 100 us | 0.18 us | 0.38 us | 0.37 us | extracted | startup |
+| model gain against a two-point transistor run | 3 % | 0.69 % | 0.20 % | 0.75 % | model | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | logic |
 | flow: route violations, setup and hold slack | 0, 0 ns, 0 ns | 0, 0.557 ns, 0.073 ns | | | sky130_fd_sc_hd | flow |
 | sign change between unequal magnitudes (own row) | 4 periods | 2.49 | 2.49 | 2.49 | extracted | sign_unequal |
 | +-10 fF sign changes, every one of 5 samples (own row) | 4 periods | 2.49 | | | extracted | sign_small |
-| chopped DC current of the amplifier, mean +- 3 sigma, 10 samples (own row) | +-5 nA | -4.09 to +3.90 nA | | | extracted | chop_current |
+| chopped DC current of the amplifier, mean +- 3 sigma, 10 samples (own row) | +-5 nA | -3.05 to +2.80 nA | | | extracted | chop_current |
 | input-loop phase margin, gx and gr (own row) | 45 deg | 66.4 deg | 65.8 deg | 67.6 deg | extracted | input_loop |
 | dI_B against I_D at code 10, every one of 10 samples (own row) | 0.85 to 0.95 | 0.884 to 0.910 | | | schematic | idac_ratio |
 | comparator delay, 10 mV/us ramp (own row) | 60 ns | 38.5 ns | 47.5 ns | 34.3 ns | schematic | cmp_delay |
 | comparator delay, every one of 20 samples (own row) | 60 ns | 35.3 to 45.4 ns | | | schematic | cmp_delay |
 | comparator offset, mean +- 3 sigma, 20 samples (own row) | +-10 mV | -5.5 to +7.1 mV | | | schematic | cmp_delay |
+| edge charge transfer, 99.9% of a full-scale edge, falling and rising (own row, open) | 2.5 us | 5.04, 5.62 us | 5.49, 6.31 us | 4.65, 4.89 us | extracted | edge_transfer |
+| third pulse after a step, worst of 8 steps (own row, open) | +-1 fF | 2.51 fF | 3.38 fF | 2.73 fF | extracted | settle_step |
+| third pulse after reset, +200 and -100 fF (own row) | +-1 fF | -0.25 fF | -0.39 fF | -0.29 fF | extracted | settle_reset |
+| third pulse of a new sign, +200 to -50 and -30 to +30 fF (own row, open) | +-1 fF | 2.57 fF | 2.63 fF | 1.78 fF | extracted | settle_sign |
 
-The flow rows time the logic at the kit's slow and fast Liberty in one run. The four planted faults were each caught: the divider resetting CK2 high (logic bench), a DAC unit on the wrong bit (idac_ratio), the comparator's inputs swapped (cmp_delay), and a CMFB tail gate drawn on the wrong net in the amplifier's layout (LVS). signoff/camp.toml passed with zero DRC errors and an LVS match of 213 devices, and signoff/vitra_crossings.toml holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors (0.43 us and 38.9 ns), where both once failed. `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts at tt, at 7.97 to 7.98 us and 2.52 us (`make records`, doc/records). At ss_cold the CMFB's range ends near code 26, so codes 1 to 26 are specified (doc/datasheet.md).
+The flow rows time the logic at the kit's slow and fast Liberty in one run. The four planted faults were each caught: the divider resetting CK2 high (logic bench), a DAC unit on the wrong bit (idac_ratio), the comparator's inputs swapped (cmp_delay), and a CMFB tail gate drawn on the wrong net in the amplifier's layout (LVS). signoff/camp.toml passed with zero DRC errors and an LVS match of 215 devices, and signoff/vitra_crossings.toml holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors (0.40 us and 38.9 ns), where both once failed. `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts at tt, at 7.93 to 7.98 us and 2.55 to 2.56 us (`make records`, doc/records). At ss_cold the CMFB's range ends near code 26, so codes 1 to 26 are specified (doc/datasheet.md).
 
 ## Ports
 
@@ -66,7 +70,7 @@ The flow rows time the logic at the kit's slow and fast Liberty in one run. The 
 
 CK2 goes high at the first CLK rising edge after rst_n is released, so the first whole CLK period after release is a CK2-high window, and windows alternate from there. A pulse in a CK2-low window means dC > 0, a pulse in a CK2-high window dC < 0. A pulse that fills its whole window marks over-range, and the integrator is then reset in the first half of the next window. The excitation E must change 50 to 200 ns after each CLK edge (high while CLK is high) so that the chopper has switched before the charge arrives. rst_n must be asserted after any stop of CLK, because a stopped clock freezes the steering and the integrator winds away.
 
-Every pulse removes charge that the sensor delivered, so the sum of the signed pulses is exact, but a single pulse carries the edges since the last one and some pulses do not give the magnitude. Read the magnitude from the fifth pulse after any of the events below, or better from a mean over several conversions. In the settling decks at tt, ss_cold and ff_hot (steps of +70 to +100, +100 to +70, +200 to +50 and -10 to -40 fF at two phases against CLK, reset at +200 and -100 fF, and changes of sign from +200 to -50 and -30 to +30 fF; `signoff sim` runs before the CI run, extracted amplifier) the fifth pulse was within 0.66 fF of the settled width and the fourth within 1.04 fF, and after reset the third was within 0.32 fF. The records in doc/records (`make records`, tt) show each case conversion by conversion.
+Every pulse removes charge that the sensor delivered, so the sum of the signed pulses is exact, but a single pulse carries the edges since the last one and some pulses do not give the magnitude. Read the magnitude from the fifth pulse after any of the events below, or better from a mean over several conversions. In the settling decks of the CI run of 16b9dff at tt, ss_cold and ff_hot (steps of +70 to +100, +100 to +70, +200 to +50 and -10 to -40 fF at two phases against CLK, reset at +200 and -100 fF, and changes of sign from +200 to -50 and -30 to +30 fF) the fifth pulse was within 0.90 fF of the settled width and the fourth within 0.99 fF, and after reset the third was within 0.39 fF. The third pulse after a step or a change of sign was up to 3.38 fF off, so the plan's rule of reading the second pulse does not hold yet (signoff/pending). The records in doc/records (`make records`, tt) show each case conversion by conversion.
 
 | event | first pulses after it (tt) | record |
 |---|---|---|
@@ -76,7 +80,7 @@ Every pulse removes charge that the sensor delivered, so the sum of the signed p
 | step of more than about 100 fF toward a small value | +200 to +10 fF: -0.36 (other sign), +0.32, +0.40, +0.40 us | samesign |
 | a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Single conversions ring after a change, because the rising edge's charge reaches the integrator over about 5.6 us (99.9%, 1.37 us to half) and pulses of 30 to 50 fF (1.2 to 2 us) end while it arrives. From +200 to +50 fF the pulses were 1.49, 2.17, 1.94, 2.01 us (samesign record), and the third pulse after a change misses the project's own 1 fF rows by up to 3.4 fF (signoff/pending). Steps between 70 and 100 fF settle by the third pulse: 3.58, 4.00, 3.98, 3.98 us from +70 to +100 fF against 3.98 us (points record). Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.076, +0.003 and +0.083 us at -2, 0 and +2 fF, deadband record).
+Single conversions ring after a change, because the rising edge's charge reaches the integrator over 5.6 us at tt (99.9%, 1.37 us to half) and pulses of 30 to 50 fF (1.2 to 2 us) end while it arrives. From +200 to +50 fF the pulses were 1.49, 2.17, 1.94, 2.01 us (samesign record), and the third pulse after a change is up to 3.38 fF from the settled width against the project's own 1 fF rows (CI run of 16b9dff, signoff/pending). Steps between 70 and 100 fF settle by the third pulse: 3.58, 4.00, 3.98, 3.98 us from +70 to +100 fF against 3.98 us (points record). Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.076, +0.003 and +0.083 us at -2, 0 and +2 fF, deadband record).
 
 ## Building and testing
 

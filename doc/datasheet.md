@@ -1,6 +1,6 @@
 # vitra-duty datasheet
 
-vitra-duty reads a differential capacitive sensor (a MEMS accelerometer or pressure cell of 1 pF +- dC per side) and puts dC out as the width of a pulse on one digital pin. A microcontroller measures the pulse with a timer input and reads the sign from the half of the conversion that holds it. The IP runs on SKY130 at 1.62 to 1.98 V and 0 to 70 C, converts +-200 fF into +-8 us at the nominal code, and takes 16.6 uW at 1.8 V and 27 C (power row of the CI run of commit 296f11a, extracted current amplifier).
+vitra-duty reads a differential capacitive sensor (a MEMS accelerometer or pressure cell of 1 pF +- dC per side) and puts dC out as the width of a pulse on one digital pin. A microcontroller measures the pulse with a timer input and reads the sign from the half of the conversion that holds it. The IP runs on SKY130 at 1.62 to 1.98 V and 0 to 70 C, converts +-200 fF into +-8 us at the nominal code, and takes 17.0 uW at 1.8 V and 27 C (power row of the CI run of commit 16b9dff, extracted current amplifier).
 
 Each figure below says whether it comes from the model, from the schematic, or from the extracted layout of the current amplifier with the other blocks as schematics, and which run made it. The resolution is an estimate from small-signal noise analysis (ngspice has no periodic noise analysis), and is labelled so wherever it appears.
 
@@ -67,7 +67,7 @@ CK2 is CLK divided by two, and goes high at the first rising CLK edge after rst_
 
 ## Reading single conversions
 
-The mean of the signed pulses follows dC exactly, because every pulse removes charge that the sensor delivered. A single pulse, however, carries the edges that arrived since the last pulse ended, so some pulses do not give the magnitude. Read the magnitude from the fifth pulse after any of the events below, or from a mean over several conversions. In the settling decks at tt, ss_cold and ff_hot the fifth pulse after a step, a reset or a change of sign was within 0.66 fF of the settled width, the fourth within 1.04 fF, and after reset the third within 0.32 fF (`signoff sim` runs of settle_step, settle_reset and settle_sign before the CI run, extracted current amplifier).
+The mean of the signed pulses follows dC exactly, because every pulse removes charge that the sensor delivered. A single pulse, however, carries the edges that arrived since the last pulse ended, so some pulses do not give the magnitude. Read the magnitude from the fifth pulse after any of the events below, or from a mean over several conversions. In the settling decks of the CI run of 16b9dff at tt, ss_cold and ff_hot the fifth pulse after a step, a reset or a change of sign was within 0.90 fF of the settled width, the fourth within 0.99 fF, and after reset the third within 0.39 fF (extracted current amplifier).
 
 | event | first pulses after it (tt) | record |
 |---|---|---|
@@ -78,7 +78,7 @@ The mean of the signed pulses follows dC exactly, because every pulse removes ch
 | a pulse over 10 us | the next pulse is about one edge short | overrange |
 | a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Single conversions ring after a change, because the charge of the edge that opens the active window reaches the integrator over a few microseconds (at tt half of it after 1.37 us and 99.9% after 5.6 us), and pulses of 30 to 50 fF end while it arrives: from +200 to +50 fF the pulses were 1.49, 2.17, 1.94 and 2.01 us (samesign record), and the third pulse after a step to 40 or 50 fF was up to 3.4 fF from the settled width. Steps between 70 and 100 fF settle by the third pulse: 3.58, 4.00, 3.98 and 3.98 us from +70 to +100 fF against a settled 3.98 us (points record). The records are the runs of `make records` at tt (extracted current amplifier, other blocks schematic) listed in doc/records.
+Single conversions ring after a change, because the charge of the edge that opens the active window reaches the integrator over a few microseconds (at tt half of it after 1.37 us and 99.9% after 5.6 us), and pulses of 30 to 50 fF end while it arrives: from +200 to +50 fF the pulses were 1.49, 2.17, 1.94 and 2.01 us (samesign record), and the third pulse after a step to 40 or 50 fF was up to 3.38 fF from the settled width (CI run of 16b9dff). Steps between 70 and 100 fF settle by the third pulse: 3.58, 4.00, 3.98 and 3.98 us from +70 to +100 fF against a settled 3.98 us (points record). The records are the runs of `make records` at tt (extracted current amplifier, other blocks schematic) listed in doc/records.
 
 ## Over-range
 
@@ -90,37 +90,42 @@ Below about 5 fF the polarity can alternate from one conversion to the next, wit
 
 ## DAC code
 
-The code sets I_D and so the gain, 399 ns/fF at code 1 and 15.4 ns/fF at code 26 (model at tt, model_codes record) over the span that gives an 8 us full-scale pulse (200 fF, or 20 fF x code below code 10). I_D and dI_B always flow into the integrator, and the amplifier's CMFB takes their sum. At ss, 1.62 V and 0 C its range ends near code 26. In transistor runs there (`signoff sim signoff/vitra.toml convert --at code=N --corner ss_cold`, extracted current amplifier, 700 us each, described in the design notes) code 26 settled with the integrator's common mode at 1.06 V, at code 27 the common mode was still climbing after 700 us, and at code 31 the pulses lost their sign. Codes 27 to 31 work at tt (2.52 us at code 31 and 200 fF, convert_code31 record, extracted) and in the model at ff_hot (model_codes record), but are not specified.
+The code sets I_D and so the gain, 399 ns/fF at code 1 and 15.4 ns/fF at code 26 (model at tt, model_codes record) over the span that gives an 8 us full-scale pulse (200 fF, or 20 fF x code below code 10). I_D and dI_B always flow into the integrator, and the amplifier's CMFB takes their sum. At ss, 1.62 V and 0 C its range ends near code 26. In transistor runs there (`signoff sim signoff/vitra.toml convert --at code=N --corner ss_cold`, extracted current amplifier, 700 us each, described in the design notes) code 26 settled with the integrator's common mode at 1.06 V, at code 27 the common mode was still climbing after 700 us, and at code 31 the pulses lost their sign. Codes 27 to 31 work at tt (2.55 to 2.56 us at code 31 and 200 fF, convert_code31 record, extracted) and in the model at ff_hot (model_codes record), but are not specified.
 
 ## Electrical characteristics
 
 Min and max are taken over the three corners of the specification (tt at 1.8 V and 27 C, ss_cold at 1.62 V and 0 C with high resistors and capacitors, ff_hot at 1.98 V and 70 C with low ones) and, where a row has samples, over its mismatch samples. The resolution is an estimate from small-signal noise analysis.
 
 <!-- characteristics: generated by scripts/datasheet_table.py, do not edit by hand -->
-Figures of the CI run of commit ee7aded (signoff run signoff/vitra.toml on a clean clone). Typ is the mean at tt, and for the latency and the start-up the slowest case at tt.
+Figures of the CI run of commit 16b9dff (signoff run signoff/vitra.toml on a clean clone). Typ is the mean at tt, and for the latency and the start-up the slowest case at tt. The third-pulse rows give the event of largest error at each corner.
 
 | parameter | conditions | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| Full-scale pulse width | +-200 fF, code 10 | 7.93 | 7.95 | 8.01 | us | extracted camp, other blocks schematic |
-| Duration gain | +-200 fF, code 10 | 39.6 | 39.8 | 40.1 | ns/fF | extracted camp, other blocks schematic |
-| End-point nonlinearity | 9 points over +-200 fF | 0.126 | 0.375 | 0.375 | %FS | extracted camp, other blocks schematic |
-| Resolution per conversion | estimate from .noise | 0.624 | 0.644 | 0.679 | fF rms | model |
-| Zero-dC offset, untrimmed | mean +- 3 sigma, 30 samples, tt | -6.78 | -0.398 | 5.99 | fF | extracted camp, other blocks schematic |
-| Full-scale drift | 0 to 70 C, tt | 0.181 | 0.184 | 0.187 | % | extracted camp, other blocks schematic |
+| Full-scale pulse width | +-200 fF, code 10 | 7.92 | 7.95 | 8.01 | us | extracted camp, other blocks schematic |
+| Duration gain | +-200 fF, code 10 | 39.6 | 39.7 | 40.1 | ns/fF | extracted camp, other blocks schematic |
+| End-point nonlinearity | 9 points over +-200 fF | 0.0358 | 0.0731 | 0.0822 | %FS | extracted camp, other blocks schematic |
+| Resolution per conversion | estimate from .noise | 0.624 | 0.643 | 0.679 | fF rms | model |
+| Zero-dC offset, untrimmed | mean +- 3 sigma, 30 samples, tt | -4.39 | 0.0412 | 4.47 | fF | extracted camp, other blocks schematic |
+| Full-scale drift | 0 to 70 C, tt | 0.22 | 0.234 | 0.248 | % | extracted camp, other blocks schematic |
 | Sign-change latency | +-10 to +-200 fF, mismatch at tt | 0.485 | 2.49 | 2.49 | CLK periods | extracted camp, other blocks schematic |
-| Supply power | converting, 1.8 V, tt | 16.6 | 16.6 | 16.6 | uW | extracted camp, other blocks schematic |
-| Bias start-up | to 5% of final current, 1 us and 1 ms ramps | 0 | 0.172 | 0.382 | us | extracted camp, other blocks schematic |
+| Supply power | converting, 1.8 V, tt | 17 | 17 | 17 | uW | extracted camp, other blocks schematic |
+| Bias start-up, 1 us ramp | to 5% of final current, after the ramp | 0.179 | 0.179 | 0.382 | us | extracted camp, other blocks schematic |
+| Bias start-up, 1 ms ramp | the same; 0 when settled before the ramp ends | 0 | 0 | 0 | us | extracted camp, other blocks schematic |
 | CMFB phase margin |  | 54.7 | 58.6 | 59.3 | deg | extracted camp, other blocks schematic |
 | Input loop phase margin | gx and gr | 65.8 | 66.5 | 67.8 | deg | extracted camp, other blocks schematic |
-| Chopped DC differential current | mean +- 3 sigma, 10 samples, tt | -4.09 | -0.0918 | 3.9 | nA | extracted camp, other blocks schematic |
+| Chopped DC differential current | mean +- 3 sigma, 10 samples, tt | -3.05 | -0.125 | 2.8 | nA | extracted camp, other blocks schematic |
 | dI_B / I_D | code 10, 10 samples, tt | 0.884 | 0.898 | 0.91 |  | schematic |
 | Comparator delay | 10 mV/us ramp | 34.1 | 38.4 | 47.5 | ns | schematic |
 | Comparator offset | mean +- 3 sigma, 20 samples, tt | -5.5 | 0.813 | 7.13 | mV | schematic |
-| Model gain against transistors | same corner | 0.214 | 0.594 | 0.742 | % | model |
+| Model gain against transistors | same corner | 0.197 | 0.687 | 0.75 | % | model |
+| Edge charge transfer, 99.9% | full-scale edge, from its CLK edge, both edges | 4.65 | 5.33 | 6.31 | us | extracted camp, other blocks schematic |
+| Third pulse after a step | four same-sign steps at two phases, against pulses 6 to 8 | 2.51 | 2.51 | 3.38 | fF | extracted camp, other blocks schematic |
+| Third pulse after reset | +200 and -100 fF, against pulses 6 to 8 | -0.387 | -0.247 | -0.247 | fF | extracted camp, other blocks schematic |
+| Third pulse of a new sign | +200 to -50 and -30 to +30 fF, against pulses 6 to 8 | 1.78 | 2.57 | 2.63 | fF | extracted camp, other blocks schematic |
 <!-- end of characteristics -->
 
 ## Curves
 
-The curves are generated by scripts/plots.py (`make plots`). The transfer curve and resolution against code come from the model's records (`make model-records`), with the transistor points of the linearity row from the CI run of commit 296f11a. Codes marked as out of the CMFB's range are those of the DAC code section. The sign change is the overrange record at tt.
+The curves are generated by scripts/plots.py (`make plots`). The transfer curve and resolution against code come from the model's records (`make model-records`), with the transistor points of the linearity row from the CI run of commit 16b9dff. Codes marked as out of the CMFB's range are those of the DAC code section. The sign change is the overrange record at tt.
 
 ![transfer](plots/transfer.png) ![resolution against code](plots/resolution_code.png) ![sign change](plots/sign_change.png) ![current amplifier](camp_layout.png)

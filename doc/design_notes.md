@@ -253,6 +253,12 @@ So the ringing comes from a class-A input loop that is both slow and fed a commo
 
 With an arrival that is one exponential of time constant T after the dead time, the pole that it adds to the loop at a pulse of width tau is about -(tau/4T) exp(-(tau - t_dead)/T). For the steps of the settling rows, whose shortest pulses are 1.2 us (30 fF), to keep that under about 0.15 with a dead time of 0.35 us, T must be under about 0.3 us, so 99.9% arrives within about 2.5 us of the CLK edge. The row's limit is 2.5 us on both edges, and the bench prints the dead time and the 50% and 90% times beside it. In the attempts above the 50% time followed the settling results more closely than the 99.9% time, because a late common-mode disturbance can hold the last 0.1% back after most of the charge is in.
 
+### In CI
+
+The CI run of 16b9dff (clean clone, empty HOME, nothing else running) gave the same edge-transfer figures as the runs above to five digits, and third-pulse errors of 2.51, 3.38 and 2.73 fF for settle_step, 2.57, 2.63 and 1.78 fF for settle_sign and -0.25, -0.39 and -0.29 fF for settle_reset (tt, ss_cold, ff_hot). The earlier runs had given 2.72, 3.36 and 2.80, 2.49, 2.63 and -1.45, and -0.20, -0.32 and -0.31 fF with the same decks and the same drawn cell; the only difference was the names of the cell's internal nets after the stacks became subcircuits, which reorders ngspice's matrix. So a third-pulse figure moves by up to about 0.3 fF from the solver alone, which is worth remembering against a 1 fF row. In that run the fourth pulse after every event was within 0.99 fF and the fifth within 0.90 fF.
+
+The redrawn delay line changed other rows too (CI of 16b9dff against CI of ee7aded): the nonlinearity fell from 0.375, 0.126 and 0.290 to 0.073, 0.082 and 0.036 %FS, because the pulses near +-100 and +-150 fF no longer alternate (at ss_cold and -150 fF they are now -6.019, -5.987, -6.016 and -5.990 us, where they alternated by about 0.4 us); the offset went from -6.78 to +5.99 fF to -4.39 to +4.47 fF, the chopped DC current from -4.09 to +3.90 nA to -3.05 to +2.80 nA, the drift from 0.19 to 0.25 %, and the supply power from 16.6 to 17.0 uW, which was not traced further. `make crossing-chop_current` afterwards gave -2.37 to +2.15, -3.69 to +3.53, -3.90 to +3.70 and -2.34 to +2.14 nA at ss_cold, ff_hot_low, ss_cold_low_rc and ff_hot_high_rc (10 samples each), where the earlier cell gave up to -5.30 to +5.09 nA at the low-resistor crossings, so that open item is closed.
+
 ### CPU time of the new rows
 
-At each corner, settle_step (3.405 ms) took 323 to 352 s of run time, settle_sign (1.125 ms) about 100 to 109 s, settle_reset (785 us) 91 to 96 s and edge_transfer 35 s, about 29 minutes over the three corners with other runs beside them. The linearity, offset and sign decks were not shortened, because single conversions do not yet settle by the third pulse.
+In the CI run of 16b9dff, settle_step took 19.5 minutes of simulation over its three corners, settle_sign 7.2, settle_reset 4.4 and edge_transfer 2.3, 33.4 minutes together, and the signoff runs 132.1 CPU minutes in all (GNU time), with 18.5 minutes of wall time and about 20.5 minutes for the whole of .ci/run. The decks that did not change took 98.7 minutes against 77.0 in the CI run of ee7aded, with the same Newton iterations and time points (linearity at tt: 175,519 against 175,633 iterations, 272 against 193 s, the matrix load 1.09 against 0.76 ms an iteration), so this machine ran about 28% slower in that run; the convert deck alone afterwards took 45 s against 59 s in the run. At the speed of the ee7aded run the total would be about 103 minutes, over the 100 planned, and it stays an open item (ci-time). The linearity, offset and sign decks were not shortened, because single conversions do not yet settle by the third pulse.
