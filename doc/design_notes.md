@@ -247,6 +247,8 @@ What remains is the speed of the input loop itself. Its unity-gain frequency is 
 2. A third less gate on gx, with the 70 fF: mirror and sink units of two devices in series instead of three, and tails of two w=0.9 l=6 (input loop 291 kHz and phase margin 55 degrees, 54 at ss_cold; CMFB 56.8 degrees at ff_hot; chopped current -3.34 to +3.10 nA). settle_sign -1.18 fF, against -2.24 fF for the present schematic with the same 70 fF, and settle_step 2.57 fF: the steps to 50 fF settle by the third pulse, but the steps to 30 and 40 fF still ring with a pole near -0.3. Not taken: no row is met by it, and it needs the mirror array drawn again.
 3. A fast loop, with the 70 fF: mirror and sink units of one device, tails of one w=0.9 l=6, and ten source units and eight bleeder stacks a side (1.25 uA in each common-gate device, 250 nA still in the mirror). The input loop reached 731 kHz with 47.5 degrees of phase margin (45.6 at ss_cold, 50.6 at ff_hot), and settle_sign gave -0.13 fF. But this loop takes E's common-mode charge in before the cancel falls, and the cancel then drives both inputs about 0.14 V below their level, which empties gx and gr for about 2 us: 99.9% of the edge took 3.16 and 4.35 us, settle_step gave 10.3 fF (+100 to +70 fF, where single pulses alternated), and the larger source and bleeder currents gave a chopped DC current of -6.09 to +5.92 nA over 10 samples. Not taken.
 
+A fourth, smaller try on the drawn cell: the cancel capacitors cut from 15 to 14.5, 14 and 13.5 um a side, so that the cancel's 0.86 pC at 1.8 V no longer exceeds E's 0.8 pC of common mode. It balanced the two edges (50% at 1.16 and 1.25 us with 14 um, where the committed cell gives 1.07 and 1.37 us), but settle_sign gave 2.38, 2.13 and -2.20 fF and settle_step 2.59 and 2.87 fF (14.5 and 14 um) at tt, no better than the committed cell within the 0.3 fF that the solver alone moves these figures (next section). Not taken.
+
 So the ringing comes from a class-A input loop that is both slow and fed a common-mode charge that a timed cancel can only meet late, because E's edge comes 50 to 200 ns after CLK. Settling by the third pulse needs the loop several times faster at the same chopped current, and with it a common-mode cancel that acts at E's edge rather than at a time after CLK. That is a change of the amplifier's architecture, so settle_step, settle_sign and edge_transfer stay open (signoff/pending) with the figures above.
 
 ### The edge-transfer row's limit
