@@ -251,6 +251,12 @@ A fourth, smaller try on the drawn cell: the cancel capacitors cut from 15 to 14
 
 So the ringing comes from a class-A input loop that is both slow and fed a common-mode charge that a timed cancel can only meet late, because E's edge comes 50 to 200 ns after CLK. Settling by the third pulse needs the loop several times faster at the same chopped current, and with it a common-mode cancel that acts at E's edge rather than at a time after CLK. That is a change of the amplifier's architecture, so settle_step, settle_sign and edge_transfer stay open (signoff/pending) with the figures above.
 
+### What a fix needs: a study
+
+To see whether the two causes together account for the ringing, the fast loop of the third attempt was run once more on the schematic, with its cancel capacitors driven not by the cell's timer but by an ideal pulse source of the bench through 1 kohm, falling and rising with E's own edges (a study outside the design: an ideal source may not stand in the IP). At tt settle_step gave 0.15 fF for the third pulse (second -2.59 fF) and settle_sign 0.02 fF (second -1.25 fF), against 10.3 fF (settle_step, with the common-gate replica at its former width) and -0.05 fF (settle_sign) for the same loop with the timed cancel, so both rows would be met with margin by the third pulse, and the settle_sign events by the second within 1.3 fF. The same source on the present loop and on the second attempt's stopped ngspice at the reset release (time step too small at 5 us) and gave no figure, so their share was not measured.
+
+The fix therefore needs two things at once, which is a change of the amplifier's architecture and gets a reviewer's reading before it is built: a common-mode cancel that acts at E's edge, which a timer from CLK cannot do while E may come anywhere from 50 to 200 ns after it (an excitation driven by the IP itself, which changes the ports and the bench, or a detector of E's edge on the input nodes that fires the cancel), and an input loop near 700 kHz whose chopped DC current stays within 5 nA, where the third attempt's larger source and bleeder currents gave -6.09 to +5.92 nA (larger source and bleeder units, or a common-gate device whose gm does not come from more current).
+
 ### The edge-transfer row's limit
 
 With an arrival that is one exponential of time constant T after the dead time, the pole that it adds to the loop at a pulse of width tau is about -(tau/4T) exp(-(tau - t_dead)/T). For the steps of the settling rows, whose shortest pulses are 1.2 us (30 fF), to keep that under about 0.15 with a dead time of 0.35 us, T must be under about 0.3 us, so 99.9% arrives within about 2.5 us of the CLK edge. The row's limit is 2.5 us on both edges, and the bench prints the dead time and the 50% and 90% times beside it. In the attempts above the 50% time followed the settling results more closely than the 99.9% time, because a late common-mode disturbance can hold the last 0.1% back after most of the charge is in.
