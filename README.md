@@ -80,7 +80,7 @@ Every pulse removes charge that the sensor delivered, so the sum of the signed p
 | step of more than about 100 fF toward a small value | +200 to +10 fF: -0.36 (other sign), +0.32, +0.40, +0.40 us | samesign |
 | a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Single conversions ring after a change, because the rising edge's charge reaches the integrator over 5.6 us at tt (99.9%, 1.37 us to half) and pulses of 30 to 50 fF (1.2 to 2 us) end while it arrives. From +200 to +50 fF the pulses were 1.49, 2.17, 1.94, 2.01 us (samesign record), and the third pulse after a change is up to 3.38 fF from the settled width against the project's own 1 fF rows (CI run of 16b9dff, signoff/pending). Steps between 70 and 100 fF settle by the third pulse: 3.58, 4.00, 3.98, 3.98 us from +70 to +100 fF against 3.98 us (points record). A bench-only study with the cancel driven at E's own edges and a faster input loop met both rows by the third pulse, so the fix is a change of the amplifier's architecture (doc/design_notes.md, Single conversions after a change). Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.076, +0.003 and +0.083 us at -2, 0 and +2 fF, deadband record).
+Single conversions ring after a change, because the rising edge's charge reaches the integrator over 5.6 us at tt (99.9%, 1.37 us to half; edge_transfer in the CI run of 16b9dff) and pulses of 30 to 50 fF (1.2 to 2 us) end while it arrives. From +200 to +50 fF the pulses were 1.49, 2.17, 1.94, 2.01 us (samesign record), and the third pulse after a change is up to 3.38 fF from the settled width against the project's own 1 fF rows (CI run of 16b9dff, signoff/pending). Steps between 70 and 100 fF settle by the third pulse: 3.58, 4.00, 3.98, 3.98 us from +70 to +100 fF against 3.98 us (points record). A bench-only study with the cancel driven at E's own edges and a faster input loop met both rows by the third pulse, so the fix is a change of the amplifier's architecture (doc/design_notes.md, Single conversions after a change). Below about 5 fF the polarity can alternate from one conversion to the next, with short pulses of both signs, but the mean signed width still follows dC through zero with no dead band (-0.076, +0.003 and +0.083 us at -2, 0 and +2 fF, deadband record).
 
 ## Building and testing
 

@@ -78,7 +78,7 @@ The mean of the signed pulses follows dC exactly, because every pulse removes ch
 | a pulse over 10 us | the next pulse is about one edge short | overrange |
 | a stop of CLK | over-range pulses of either sign until rst_n is asserted | clockstop |
 
-Single conversions ring after a change, because the charge of the edge that opens the active window reaches the integrator over a few microseconds (at tt half of it after 1.37 us and 99.9% after 5.6 us), and pulses of 30 to 50 fF end while it arrives: from +200 to +50 fF the pulses were 1.49, 2.17, 1.94 and 2.01 us (samesign record), and the third pulse after a step to 40 or 50 fF was up to 3.38 fF from the settled width (CI run of 16b9dff). Steps between 70 and 100 fF settle by the third pulse: 3.58, 4.00, 3.98 and 3.98 us from +70 to +100 fF against a settled 3.98 us (points record). The records are the runs of `make records` at tt (extracted current amplifier, other blocks schematic) listed in doc/records.
+Single conversions ring after a change, because the charge of the edge that opens the active window reaches the integrator over a few microseconds (at tt half of it after 1.37 us and 99.9% after 5.6 us, edge_transfer in the CI run of 16b9dff), and pulses of 30 to 50 fF end while it arrives: from +200 to +50 fF the pulses were 1.49, 2.17, 1.94 and 2.01 us (samesign record), and the third pulse after a step to 40 or 50 fF was up to 3.38 fF from the settled width (CI run of 16b9dff). Steps between 70 and 100 fF settle by the third pulse: 3.58, 4.00, 3.98 and 3.98 us from +70 to +100 fF against a settled 3.98 us (points record). The records are the runs of `make records` at tt (extracted current amplifier, other blocks schematic) listed in doc/records.
 
 ## Over-range
 
