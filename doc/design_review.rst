@@ -218,3 +218,121 @@ those of ``signoff/vitra.toml``, which CI judges at every corner.
 
 Below about 5 fF the polarity may alternate, with a short pulse of the other sign, but the charge
 is kept and the mean signed width follows dC. ``make records``: deadband at 0, +-2 and +-5 fF.
+
+Proposed cancel fired by E's edge (not built)
+---------------------------------------------
+
+The single-conversion rows stay open because the timed cancel meets E's common-mode charge late
+and the input loop is slow (design notes, "Single conversions after a change"). A change was
+proposed: a detector of E's rising edge on inx and inr (two nfet_01v8_lvt of w=0.42 l=1 onto a
+node pulled up by 250 nA from pbias) fires the cancel about 30 ns after E rises, with one 125 nA
+starve unit left as a late backup, together with a faster input loop (one-device mirror and sink
+units, small tails, 1.25 uA in each common-gate device with bleeders, and larger source and
+bleeder units for the chopped current). Schematic study runs at tt gave third pulses within
+0.14 fF. One fresh reading of the proposal against the plan, the reviews above, the cell and the
+study's logs gave the cases below. None of them has been run yet, and the last column names the
+run that would show each. The change is not built; the trip level, the supported edge rate of E,
+the chopped current with 40 samples and the cause of the simulator's stalls are to be settled
+first.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 35 22 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - P1
+     - serious
+     - The detectors rest near 105 nA against a 250 nA pull-up, so det trips only about 30 mV above
+       the input level, and the mismatch of the small detectors, the level diode and the replica is
+       of the same order at 3 sigma. A part can rest near the trip, and ground bounce at a CLK edge
+       then fires the cancel before E arrives.
+     - Set the trip level first, with margin for mismatch and supply.
+     - A DC sweep of det's trip at every corner and both supply limits, 30 samples.
+   * - P2
+     - serious
+     - The cancel falls a fixed 30 ns after the trip, whatever part of E's charge has arrived. With
+       a slow E edge (200 ns) the inputs dip and gx empties; with a very slow one the fast loop
+       takes E in without reaching the trip. The range of E's edge rate that the IP supports is not
+       written down.
+     - Decide the supported edge rate of E.
+     - edge_transfer and settle_sign with E edges of 5, 200 and 1000 ns.
+   * - P3
+     - serious
+     - If the detector misses E (no E, a weak one, or P1 and P2), the late backup fires after about
+       1.3 us at tt and 1.9 us at ss_cold, and with the fast loop the cancel then pulls both inputs
+       0.24 V low. The arrival is then worse than today's, and nothing flags it.
+     - None yet.
+     - edge_transfer with det held high, at every corner.
+   * - P4
+     - serious
+     - The falling edge keeps the cancel first. While the inputs wait high for E to fall, the
+       faster loop moves charge into the mirrors. The study's edge bench of the proposal at tt gave
+       3.13 us (falling) and 3.10 us (rising) for 99.9%, against the 2.5 us row.
+     - The edge-transfer row would stay open as proposed.
+     - edge_transfer with E at 50 and 200 ns after CLK, at every corner.
+   * - P5
+     - serious
+     - Four of eight schematic runs with the detector stopped 0.7 to 10 ns into a rising CLK edge,
+       before E, among them settle_sign at ss_cold for the proposed loop. Whether det is still low
+       when chop rises should be checked first. CI already exceeds its CPU plan.
+     - Find the cause of the stalls before building.
+     - Every settling row at every corner, with det and delay saved.
+   * - P6
+     - serious
+     - The fast loop gave -6.09 to +5.92 nA of chopped DC current. Source and bleeder units of
+       twice the area would bring it to about 4.2 to 5 nA on the schematic, and the drawn cell has
+       given about a quarter more. One-device mirror units also give up two thirds of the area that
+       the offset budget was sized with.
+     - Size the sources and bleeders from a 40-sample run.
+     - chop_current with 40 samples on the extracted cell; offset.
+   * - P7
+     - medium
+     - The input loop's phase margin is 45.6 degrees at ss_cold against 45. With a third of today's
+       gate on gx, its 0.33 pF of drawn wiring becomes a quarter of its load. The CMFB margin with
+       one-device tails was not reported.
+     - None yet.
+     - input_loop and cmfb on the extracted cell, at every corner.
+   * - P8
+     - medium
+     - Ahead of SA1 the sources carry 2.5 times and the bleeders 4 times today's current, so their
+       noise raises the resolution estimate, possibly to about 0.9 to 1.1 fF against the 1 fF row.
+     - None yet.
+     - model at every corner.
+   * - P9
+     - medium
+     - The amplifier would draw about 4.1 uA against its 3.5 uA budget. det rises on only 250 nA
+       into a short inverter and can rest near its trip, where the cancel's excess charge at 1.98 V
+       leaves the inputs about 40 mV high, with crowbar current and possible chatter.
+     - None yet.
+     - power; the amplifier's supply current at ff_hot.
+   * - P10
+     - serious
+     - In power-down det would float into an inverter, and a clamp on it would sit on a node that
+       switches at every CLK edge, against the power-down plan's rule for its switches. The larger
+       source arrays put about four times today's gate on pbias, which lengthens the wake-up, while
+       the inputs sit tens of millivolts high near the trip.
+     - To be settled with the power-down mode.
+     - Wake-up with pd released at four CLK phases; power-down current.
+   * - P11
+     - medium
+     - Only 250 nA holds det high, so a few nanoseconds of coupling from chop or starve can empty
+       the delay node, and nothing restores it while chop is high.
+     - None yet.
+     - The extracted cell's coupling to det.
+   * - P12
+     - medium
+     - Nothing latches the cancel's fall. The falling cancel releases det, and if the delay node
+       has not yet passed its inverter's trip, the cancel can stop partway.
+     - None yet.
+     - Traces of delay and cancel at ss_cold and 1.62 V.
+   * - P13
+     - low
+     - The detector's drains kick back about 0.06 fF a change (estimate) into inx and inr, which
+       cancels within each chop half. Differential charge also trips det, but only while chop is
+       low, where it has no effect.
+     - None needed.
+     - offset on the extracted cell.

@@ -255,9 +255,9 @@ So the ringing comes from a class-A input loop that is both slow and fed a commo
 
 To see whether the two causes together account for the ringing, the fast loop of the third attempt was run once more on the schematic, with its cancel capacitors driven not by the cell's timer but by an ideal pulse source of the bench through 1 kohm, falling and rising with E's own edges (a study outside the design: an ideal source may not stand in the IP). At tt settle_step gave 0.15 fF for the third pulse (second -2.59 fF) and settle_sign 0.02 fF (second -1.25 fF), against 10.3 fF (settle_step, with the common-gate replica at its former width) and -0.05 fF (settle_sign) for the same loop with the timed cancel, so both rows would be met with margin by the third pulse, and the settle_sign events by the second within 1.3 fF. The same source on the present loop and on the second attempt's stopped ngspice at the reset release (time step too small at 5 us) and gave no figure, so their share was not measured.
 
-A realizable cancel was then tried in the same way: a detector of E's rising edge on the input nodes (two nfet_01v8_lvt of w=0.42 l=1 with their gates on inx and inr, their drains on a node pulled up by two 125 nA source units, so that they carry about 50 nA each at the input level set by the level diode), whose inverted output pulls the starve node to vss beside one remaining 125 nA starve unit. While chop is high, the cancel then fell about 30 ns after E rose, and it still rose as soon as chop fell. With the fast loop it gave 0.14 fF for settle_step's third pulse at tt (second -2.70 fF) and 0.11 and 0.06 fF for settle_sign's at tt and ff_hot, so it does what the ideal source did. With the present loop it gave -1.66 fF for settle_sign at tt, against -2.24 fF with the timer, so the detector alone is not enough. Four of these eight schematic runs stopped with ngspice's time step too small at a CLK edge or at the reset release (the fast loop at ss_cold, the present loop's settle_step, and both runs of the second attempt's loop), so the detector's fast switching must first be made to simulate reliably. None of it is in the cell.
+A realizable cancel was then tried in the same way: a detector of E's rising edge on the input nodes (two nfet_01v8_lvt of w=0.42 l=1 with their gates on inx and inr, their drains on a node pulled up by two 125 nA source units, so that they carry about 50 nA each at the input level set by the level diode), whose inverted output pulls the starve node to vss beside one remaining 125 nA starve unit. While chop is high, the cancel then fell about 30 ns after E rose, and it still rose as soon as chop fell. With the fast loop it gave 0.14 fF for settle_step's third pulse at tt (second -2.70 fF) and 0.11 and 0.06 fF for settle_sign's at tt and ff_hot, so it does what the ideal source did. With the present loop it gave -1.66 fF for settle_sign at tt, against -2.24 fF with the timer, so the detector alone is not enough. Four of these eight schematic runs stopped with ngspice's time step too small 0.7 to 10 ns into a rising CLK edge (the fast loop at ss_cold, the present loop's settle_step, and both runs of the second attempt's loop), so the detector's fast switching must first be made to simulate reliably. None of it is in the cell.
 
-The fix therefore needs two things at once, which is a change of the amplifier's architecture and gets a reviewer's reading before it is built: a common-mode cancel that acts at E's edge, which a timer from CLK cannot do while E may come anywhere from 50 to 200 ns after it (an excitation driven by the IP itself, which changes the ports and the bench, or a detector of E's edge on the input nodes that fires the cancel), and an input loop near 700 kHz whose chopped DC current stays within 5 nA, where the third attempt's larger source and bleeder currents gave -6.09 to +5.92 nA (larger source and bleeder units, or a common-gate device whose gm does not come from more current).
+The fix therefore needs two things at once, which is a change of the amplifier's architecture and gets a reviewer's reading before it is built (the proposal's reading and its cases P1 to P13 are in doc/design_review.rst): a common-mode cancel that acts at E's edge, which a timer from CLK cannot do while E may come anywhere from 50 to 200 ns after it (an excitation driven by the IP itself, which changes the ports and the bench, or a detector of E's edge on the input nodes that fires the cancel), and an input loop near 700 kHz whose chopped DC current stays within 5 nA, where the third attempt's larger source and bleeder currents gave -6.09 to +5.92 nA (larger source and bleeder units, or a common-gate device whose gm does not come from more current).
 
 ### The edge-transfer row's limit
 
