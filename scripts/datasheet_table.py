@@ -41,9 +41,6 @@ CHARACTERISTICS = [
 # rows of several cases (step sizes, ramps), where typ is the slowest case at tt
 SLOWEST_AT_TT = {"Sign-change latency", "Bias start-up, 1 us ramp", "Bias start-up, 1 ms ramp"}
 
-# A row named ROW#K takes the K-th value that ROW printed at each corner or sample, for a bench
-# that prints one figure for each of several cases (the start-up's fast ramp, then its slow one).
-
 SOURCES = {
     "extracted": "extracted camp, other blocks schematic",
     "schematic": "schematic",
@@ -84,7 +81,9 @@ def summary(values, rows, scale, slowest=False):
     """(min, typ, max) over every corner and sample of the rows.
 
     typ is the mean of the nominal tt values, or of the tt samples' bounds where a row has only those,
-    or with slowest the largest tt value.
+    or with slowest the largest tt value. A row named ROW#K takes the K-th value that ROW printed at
+    each corner or sample, for a bench that prints one figure a case (the start-up's fast ramp, then
+    its slow one).
     """
     found = []
     for row in rows:

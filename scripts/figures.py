@@ -119,19 +119,27 @@ def temperature(path):
         raise WaveformError(f"{path}: the name does not give a temperature as pwm_<celsius>.txt") from None
 
 
-def listing(wave):
-    """One row a pulse, conversion by conversion, for the records (not name = number figures).
-    Each release of rst_n starts a stretch of its own, counted from its first window."""
+def by_release(wave):
+    """(release time, waveform from it to the next release, its pulses) for each release of
+    rst_n, so that windows are counted again from each release."""
     time = wave["time"]
     level = 0.5 * float(np.max(wave["v(clk)"]))
     released = crossings(time, wave["v(rst_n)"], level, True)
     if len(released) == 0:
         raise WaveformError("rst_n is never released")
-    rows = []
+    stretches = []
     for number, release in enumerate(released):
         until = released[number + 1] - 1e-6 if number + 1 < len(released) else np.inf
         stretch = {name: column[(time >= release - 1e-6) & (time < until)] for name, column in wave.items()}
-        found, _ = pulses(stretch)
+        stretches.append((float(release), stretch, pulses(stretch)[0]))
+    return stretches
+
+
+def listing(wave):
+    """One row a pulse, conversion by conversion, for the records (not name = number figures).
+    Each release of rst_n starts a stretch of its own, counted from its first window."""
+    rows = []
+    for release, stretch, found in by_release(wave):
         rows.append(f"after the release at {release * 1e6:.2f} us")
         rows.append("conversion  window  start_us  width_us  over_range  dc_ff")
         dc = stretch.get("v(dcf)")
@@ -178,11 +186,9 @@ def settle(wave, mode, expected):
     mode "step" and "sign" take events from the steps of dC, keyed (old, new), and "reset"
     from the releases of rst_n, keyed by dC; "sign" counts only pulses of the new sign."""
     time = wave["time"]
-    level = 0.5 * float(np.max(wave["v(clk)"]))
-    releases = [float(t) for t in crossings(time, wave["v(rst_n)"], level, True)]
-    if not releases:
-        raise WaveformError("rst_n is never released")
     steps = changes(wave)
+    stretches = by_release(wave)
+    releases = [release for release, _, _ in stretches]
     if mode == "reset":
         dc = wave["v(dcf)"]
         events = [(release, round(float(dc[np.searchsorted(time, release)]), 3)) for release in releases]
@@ -201,11 +207,8 @@ def settle(wave, mode, expected):
     measured = []
     for (when, new), key in zip(events, keys):
         until = min([bound for bound in bounds if bound > when] + [float(time[-1])])
-        # windows are counted from the last release at or before the event, up to the next one
-        opened = max(release for release in releases if release <= when)
-        closed = min([release - 1e-6 for release in releases if release > opened] + [float(time[-1])])
-        stretch = {name: column[(time >= opened - 1e-6) & (time <= closed)] for name, column in wave.items()}
-        found, _ = pulses(stretch)
+        # the pulses of the last release at or before the event
+        found = [found for release, _, found in stretches if release <= when][-1]
         widths = [p.width for p in found if when < p.start < until and (mode != "sign" or p.width * new > 0)]
         if len(widths) < SETTLED.stop:
             raise WaveformError(f"event {key} at {when * 1e6:.2f} us: {len(widths)} pulses before the next event, "
