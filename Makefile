@@ -22,8 +22,11 @@ $(COSIM): $(RTL)
 	cd build/cosim/_obj_dir && g++ --shared verilator_shim.o verilated.o verilated_threads.o Vlng__ALL.a -pthread -lpthread -o ../vitra_ctrl.so
 	rm -f build/cosim/.so
 
+# every drawn block, each from its own script
+BLOCKS := camp integ idac cmp bias_beta
+
 layout:
-	$(PYTHON_EXE) layout/camp.py build/layout/camp.gds
+	for block in $(BLOCKS); do $(PYTHON_EXE) layout/$$block.py build/layout/$$block.gds || exit 1; done
 
 test: unit signoff
 
@@ -57,7 +60,7 @@ signoff-%:
 
 # Runs too long for CI, each a target of its own so that make -j runs them side by side.
 # Every one writes its record under doc/records, failures too.
-RECORDS := convert_code31 convert_code1 overrange deadband samesign points clockstop idac_charge
+RECORDS := convert_code31 convert_code1 overrange deadband samesign points clockstop idac_charge supply
 LISTED := overrange deadband samesign points clockstop
 
 records: $(addprefix record-,$(RECORDS))
@@ -79,13 +82,13 @@ model-records: $(addprefix model-record-,$(MODEL_RECORDS))
 
 model-record-%: layout
 	mkdir -p doc/records
-	-signoff sim signoff/vitra.toml $* --corner tt,ss_cold,ff_hot -j 1 --out build/records/$* > doc/records/$*.txt 2>&1
+	-signoff sim signoff/vitra.toml $* --corner tt,ss_cold,ff_hot -j 3 --out build/records/$* > doc/records/$*.txt 2>&1
 	for corner in tt ss_cold ff_hot; do echo "# $$corner"; cat build/records/$*/spec/$*/$$corner/command.log 2>/dev/null || echo "no listing"; done >> doc/records/$*.txt
 
 # datasheet plots from doc/records and the last signoff run of signoff/vitra.toml
 plots:
 	python3 scripts/plots.py
-	$(PYTHON_EXE) layout/camp_png.py build/layout/camp.gds doc/camp_layout.png
+	$(PYTHON_EXE) layout/png.py doc/layout.png $(addprefix build/layout/,$(addsuffix .gds,$(BLOCKS)))
 
 # Each block's shortest benches and the convert bench where the specification's ranges cross
 CROSSING_BENCHES := startup cmfb input_loop chop_current idac_ratio cmp_delay convert

@@ -37,10 +37,10 @@ Vb2 b2 0 {vdd*bit2}
 Vb3 b3 0 {vdd*bit3}
 Vb4 b4 0 {vdd*bit4}
 
-* KLU factors the converter's matrix in about half the time of ngspice's default solver.
 * The decks of the rows step at most 200 ns. The logic's bridges make ngspice hold trtol at 1,
 * which is kept, because at the usual 7 a single step jumped the comparator's edge.
-.options klu
+* ngspice's default solver is used. With the DAC's extracted coupling capacitors KLU needed
+* about 150 Newton iterations a time point, or stalled at the logic's first event.
 
 xdut vdd 0 clk rst_n inx inr iref b0 b1 b2 b3 b4 pwm vitra_duty
 Cload pwm 0 10p

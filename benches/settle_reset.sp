@@ -36,8 +36,6 @@ Vb2 b2 0 {vdd*bit2}
 Vb3 b3 0 {vdd*bit3}
 Vb4 b4 0 {vdd*bit4}
 
-.options klu
-
 xdut vdd 0 clk rst_n inx inr iref b0 b1 b2 b3 b4 pwm vitra_duty
 Cload pwm 0 10p
 

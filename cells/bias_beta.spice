@@ -36,10 +36,4 @@ XMS3C pu2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4
 XMO1 ib_ca gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MP1
 XMO2 ib_cmp gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same as MP1
 
-* wire loads, removed once drawn
-Cw1 n1 vss 5f
-Cw3 gp vss 8f
-Cw4 rtop vss 10f
-Cw5 kick vss 3f
-
 .ends bias_beta

@@ -28,12 +28,19 @@ XMT3b  tail3 ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.
 * The preamp sets the noise. Its pair runs in weak inversion, and its long-L loads have a
 * low gm, so they add little. Its output pole, about 24 ns, is most of the delay and filters
 * the noise, so a faster preamp would be noisier.
-XM1a   pre_n inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, lvt for low flicker
-XM1b   pre_p inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, lvt for low flicker
-XML1a  pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=3 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ diode load, low gm, lvt for headroom
-XML1b  pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.4 l=3 ad=0.406 as=0.406 pd=3.38 ps=3.38 $ diode load, low gm, lvt for headroom
-XMX1a  pre_n pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ cross pair, ratio 0.68, gain 17
-XMX1b  pre_p pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.95 l=3 ad=0.2755 as=0.2755 pd=2.48 ps=2.48 $ cross pair, ratio 0.68, gain 17
+* The pair and its loads are split into parallel halves for the common-centroid layout.
+XM1a1  pre_n inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, lvt for low flicker
+XM1a2  pre_n inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, lvt for low flicker
+XM1b1  pre_p inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, lvt for low flicker
+XM1b2  pre_p inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ weak inversion, lvt for low flicker
+XML1a1 pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ diode load, low gm, lvt for headroom
+XML1a2 pre_n pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ diode load, low gm, lvt for headroom
+XML1b1 pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ diode load, low gm, lvt for headroom
+XML1b2 pre_p pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.7 l=3 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ diode load, low gm, lvt for headroom
+XMX1a1 pre_n pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.475 l=3 ad=0.1378 as=0.1378 pd=1.53 ps=1.53 $ cross pair, ratio 0.68, gain 17
+XMX1a2 pre_n pre_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.475 l=3 ad=0.1378 as=0.1378 pd=1.53 ps=1.53 $ cross pair, ratio 0.68, gain 17
+XMX1b1 pre_p pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.475 l=3 ad=0.1378 as=0.1378 pd=1.53 ps=1.53 $ cross pair, ratio 0.68, gain 17
+XMX1b2 pre_p pre_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.475 l=3 ad=0.1378 as=0.1378 pd=1.53 ps=1.53 $ cross pair, ratio 0.68, gain 17
 * Each input also drives a capacitor to the opposite output, which cancels most of the
 * Miller part of the input capacitance (80 fF without them).
 XCN1a  inp pre_p sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5 $ about the input device's gate-drain overlap
@@ -71,19 +78,5 @@ XMI1p  invert gain vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XMI1n  invert gain vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ strong, low threshold
 XMI2p  out invert vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives logic input
 XMI2n  out invert vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives logic input
-
-* wire-load estimates, removed once the block is drawn
-Ctail1 tail1 vss 3f
-Ctail2 tail2 vss 3f
-Ctail3 tail3 vss 3f
-Cpre_p pre_p vss 3f
-Cpre_n pre_n vss 3f
-Cmid_p mid_p vss 3f
-Cmid_n mid_n vss 3f
-Cmirror_p mirror_p vss 3f
-Cmirror_n mirror_n vss 3f
-Csink sink vss 3f
-Cgain gain vss 3f
-Cinvert invert vss 3f
 
 .ends cmp

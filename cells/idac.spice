@@ -188,40 +188,4 @@ XSYN outn yn_gate dbus vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XSDP outp dbp_gate bbus vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low injection
 XSDN outn dbn_gate bbus vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, low injection
 
-* wire load, removed once the block is drawn
-CW_dtail0 dtail0 vss 5f
-CW_btail0 btail0 vss 5f
-CW_dtail1 dtail1 vss 5f
-CW_btail1 btail1 vss 5f
-CW_dtail2 dtail2 vss 5f
-CW_btail2 btail2 vss 5f
-CW_dtail3 dtail3 vss 5f
-CW_btail3 btail3 vss 5f
-CW_dtail4 dtail4 vss 5f
-CW_btail4 btail4 vss 5f
-CW_dbus dbus vss 10f
-CW_bbus bbus vss 10f
-CW_b0_n b0_n vss 3f
-CW_b0_buf b0_buf vss 3f
-CW_b1_n b1_n vss 3f
-CW_b1_buf b1_buf vss 3f
-CW_b2_n b2_n vss 3f
-CW_b2_buf b2_buf vss 3f
-CW_b3_n b3_n vss 3f
-CW_b3_buf b3_buf vss 3f
-CW_b4_n b4_n vss 3f
-CW_b4_buf b4_buf vss 3f
-CW_y_n y_n vss 3f
-CW_y_buf y_buf vss 3f
-CW_yp_gate yp_gate vss 3f
-CW_yn_gate yn_gate vss 3f
-CW_yp_mid yp_mid vss 2f
-CW_yn_mid yn_mid vss 2f
-CW_db_n db_n vss 3f
-CW_db_buf db_buf vss 3f
-CW_dbp_gate dbp_gate vss 3f
-CW_dbn_gate dbn_gate vss 3f
-CW_dbp_mid dbp_mid vss 2f
-CW_dbn_mid dbn_mid vss 2f
-
 .ends idac

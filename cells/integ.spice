@@ -28,8 +28,4 @@ XDNN outn csb outn vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.
 XDPP outp on outp vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDPN outn on outn vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* wire loads, removed once drawn
-Cw1 csb vss 4f
-Cw2 on vss 4f
-
 .ends integ

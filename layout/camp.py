@@ -1,8 +1,10 @@
 # Draws the camp current amplifier on sky130 layers: $PYTHON_EXE layout/camp.py OUT.gds
-import os
 import sys
 
-import klayout.db as db
+from kit import (BAR, BUS_PITCH, HEAD, LVTN, MET1, MET2, MET3, MET3_LABEL, MET4, NSDM,
+                 PSDM, ROW_TO_BAR, TRACK_PITCH, UNIT_GAP, box, draw_unit, dummy, label, lvt,
+                 mcon_stack, mim, ring, single, stack, start, unit, unit_width, via1, via2, via3,
+                 write)
 
 # unit sizes (um), following cells/camp.spice
 MIRROR_W, MIRROR_L = 1.35, 18.0       # gx/gr mirror units and output sinks, three in series
@@ -28,127 +30,9 @@ DRIVER_N_W, DRIVER_P_W = 1.0, 2.0     # cancel line driver
 CANCEL_CAP = 15.0                     # XCKX and XCKR
 DELAY_CAP = 6.0                       # XCK1
 
-# layers
-DIFF, TAP, NWELL = (65, 20), (65, 44), (64, 20)
-POLY, LICON, NPC = (66, 20), (66, 44), (95, 20)
-LI, MCON, MET1, VIA1 = (67, 20), (67, 44), (68, 20), (68, 44)
-MET2, VIA2, MET3, VIA3, MET4 = (69, 20), (69, 44), (70, 20), (70, 44), (71, 20)
-NSDM, PSDM, LVTN, CAPM = (93, 44), (94, 20), (125, 44), (89, 44)
-MET3_LABEL = (70, 5)
-
-# drawing rules used below (um)
-SD_GAP = 0.35       # gate to source/drain contact, wide enough for two met1 stubs
-MID_GAP = 0.3       # uncontacted diffusion between series gates
-UNIT_GAP = 0.6
-HEAD = 0.5          # gate contact above the diffusion
-TRACK_PITCH = 1.0
-BUS_PITCH = 1.0
-BAR = 0.41          # guard ring and tap bar width
-ROW_TO_BAR = 0.45
-
 PORTS = ["vdd", "vss", "inx", "inr", "ibias", "chop", "outp", "outn"]
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("camp")
-layers = {}
-
-
-def box(layer, x1, y1, x2, y2):
-    if layer not in layers:
-        layers[layer] = layout.layer(*layer)
-    top.shapes(layers[layer]).insert(db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def mcon_stack(x, y):
-    square(MCON, x, y, 0.17)
-    square(LI, x, y, 0.33)
-    square(MET1, x, y, 0.29)
-
-
-def via1(x, y):
-    square(VIA1, x, y, 0.15)
-    square(MET1, x, y, 0.32)
-    square(MET2, x, y, 0.32)
-
-
-def via2(x, y):
-    square(VIA2, x, y, 0.2)
-    square(MET2, x, y, 0.37)
-    square(MET3, x, y, 0.4)
-
-
-def via3(x, y):
-    square(VIA3, x, y, 0.2)
-    square(MET3, x, y, 0.4)
-    square(MET4, x, y, 0.4)
-
-
-# devices
-def unit(name, nets, gate, w, l):
-    """One diffusion with len(nets) - 1 gates in series; inner nets stay uncontacted."""
-    return {"name": name, "nets": nets, "gate": gate, "w": w, "l": l}
-
-
-def single(name, d, g, s, w, l):
-    return unit(name, [d, s], g, w, l)
-
-
-def stack(name, d, g, s, count, w, l):
-    inner = [f"{name.lower()}_{k}" for k in range(1, count)]
-    return unit(name, [d] + inner + [s], g, w, l)
-
-
-def dummy(rail, w, l):
-    return unit("dummy", [rail, rail], rail, w, l)
-
-
-def unit_width(u):
-    gates = len(u["nets"]) - 1
-    return 2 * (0.27 + SD_GAP) + gates * u["l"] + (gates - 1) * MID_GAP
-
-
-def draw_unit(u, x, top_y):
-    """Draws one unit with its diffusion top at top_y; returns its terminals (net, x, y)."""
-    w, l = u["w"], u["l"]
-    right = x + unit_width(u)
-    box(DIFF, x, top_y - w, right, top_y)
-    terminals = []
-
-    contacts = [x + 0.185, right - 0.185]
-    licon_y = []
-    y = top_y - 0.185
-    while y - 0.085 >= top_y - w + 0.06 - 1e-9:
-        licon_y.append(y)
-        y -= 0.34
-    for cx in contacts:
-        for ly in licon_y:
-            square(LICON, cx, ly, 0.17)
-        box(LI, cx - 0.165, licon_y[-1] - 0.165, cx + 0.165, licon_y[0] + 0.165)
-        mcon_stack(cx, licon_y[0])
-    terminals.append((u["nets"][0], contacts[0], licon_y[0]))
-    terminals.append((u["nets"][-1], contacts[1], licon_y[0]))
-
-    gate_x = x + 0.27 + SD_GAP
-    legs = []
-    for _ in range(len(u["nets"]) - 1):
-        legs.append((gate_x, gate_x + l))
-        gate_x += l + MID_GAP
-    head_y = top_y + HEAD
-    for left, right_edge in legs:
-        box(POLY, left, top_y - w - 0.15, right_edge, head_y)
-    head_x = (legs[0][0] + legs[0][1]) / 2
-    box(POLY, min(legs[0][0], head_x - 0.165), head_y - 0.165,
-        max(legs[-1][1], head_x + 0.165), head_y + 0.165)
-    square(LICON, head_x, head_y, 0.17)
-    square(NPC, head_x, head_y, 0.37)
-    mcon_stack(head_x, head_y)
-    terminals.append((u["gate"], head_x, head_y))
-    return terminals
+start("camp")
 
 
 # floorplan
@@ -172,19 +56,13 @@ def row(*parts, bottom=(), top=()):
     return {"units": units, "bottom": list(bottom), "top": list(top)}
 
 
-def lvt(units):
-    for u in units:
-        u["lvt"] = True
-    return units
-
-
 bus = {}
 tracks = []
 
 
 def draw_group(group, x0, y0, width):
     """Draws a group from (x0, y0); returns the top of its ring."""
-    well_implant, tap_implant = (NSDM, PSDM) if group.kind == "n" else (PSDM, NSDM)
+    well_implant = NSDM if group.kind == "n" else PSDM
     x1 = x0 + width
     ring_x = x1 - BAR / 2
     bars = [y0]
@@ -247,29 +125,7 @@ def draw_group(group, x0, y0, width):
         bars.append(y)
         y += BAR + ROW_TO_BAR
 
-    # guard ring with a tap bar under every row
-    top_bar = bars[-1]
-    for bar_y in bars:
-        box(TAP, x0, bar_y, x1, bar_y + BAR)
-        box(tap_implant, x0 - 0.125, bar_y - 0.125, x1 + 0.125, bar_y + BAR + 0.125)
-        box(LI, x0, bar_y + 0.04, x1, bar_y + BAR - 0.04)
-        cx = x0 + 0.8
-        while cx < x1 - 0.7:
-            square(LICON, cx, bar_y + BAR / 2, 0.17)
-            cx += 1.0
-    for side in (x0, x1 - BAR):
-        box(TAP, side, y0, side + BAR, top_bar + BAR)
-        box(tap_implant, side - 0.125, y0 - 0.125, side + BAR + 0.125, top_bar + BAR + 0.125)
-        box(LI, side + 0.04, y0, side + BAR - 0.04, top_bar + BAR)
-        cy = y0 + 1.0
-        while cy < top_bar - 0.5:
-            if all(abs(cy - bar_y - BAR / 2) > 0.5 for bar_y in bars):
-                square(LICON, side + BAR / 2, cy, 0.17)
-            cy += 1.0
-    if group.kind == "p":
-        box(NWELL, x0 - 0.3, y0 - 0.3, x1 + 0.3, top_bar + BAR + 0.3)
-
-    return top_bar + BAR
+    return ring(group.kind, x0, y0, x1, bars)
 
 
 # camp devices
@@ -471,20 +327,6 @@ vref_y = max(t[1] for t in tracks) + 2.0
 draw_group(vref_well, CAP_X + 0.3, vref_y, vref_well.width())
 
 
-# capacitors: met3 bottom plate, met4 top plate on a via3 array
-def mim(x, y, size):
-    box(MET3, x, y, x + size + 0.28, y + size + 0.28)
-    box(CAPM, x + 0.14, y + 0.14, x + 0.14 + size, y + 0.14 + size)
-    box(MET4, x + 0.14, y + 0.14, x + 0.14 + size, y + 0.14 + size)
-    vx = x + 1.0
-    while vx < x + size - 0.8:
-        vy = y + 1.0
-        while vy < y + size - 0.8:
-            square(VIA3, vx, vy, 0.2)
-            vy += 2.0
-        vx += 2.0
-
-
 # Both cancel capacitors lie below the bus, where no other column runs, mirrored about
 # the cancel strap between them. The cancel column runs on past the inr strap, so the
 # inx and inr straps cross it alike.
@@ -539,7 +381,6 @@ for shield_x in shields:
             via2(shield_x, ty)
 
 for net in PORTS:
-    top.shapes(layout.layer(*MET3_LABEL)).insert(db.DText(net, db.DTrans(bus[net], span[net][0])))
+    label(MET3_LABEL, net, bus[net], span[net][0])
 
-os.makedirs(os.path.dirname(os.path.abspath(sys.argv[1])), exist_ok=True)
-layout.write(sys.argv[1])
+write(sys.argv[1])

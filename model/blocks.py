@@ -243,6 +243,22 @@ def dac_currents(header, netlist, folder, code):
     return direct["v-sweep"], direct["i_d"], balance["di_b"]
 
 
+def steering_charge(swaps, code=10):
+    """Charge a conversion that the DAC's steering adds beyond its ideal currents (C), one run
+    for each {tau, v0, v10, v20, v30} of V_d at the swaps."""
+    header, netlist, folder = environment()
+    charges = []
+    for number, values in enumerate(swaps):
+        params = {"code": code, **{name: f"{value:.6g}" for name, value in values.items()}}
+        _, log = run(f"idac_steer_{code}_{number}", compose(DECKS / "idac_steer.sp", header, netlist, params=params),
+                     folder)
+        found = printed(log, ("charge_p", "charge_n", "current_d"))
+        # one conversion, against the ideal arrays' -2 I_D tau
+        moved = found["charge_p"][0] - found["charge_n"][0]
+        charges.append(moved + 2 * found["current_d"][0] * values["tau"])
+    return charges
+
+
 def comparator_delay(header, netlist, folder):
     """Worse of the rising and falling delays of benches/cmp_delay.sp, in s."""
     _, log = run("cmp_delay", compose(ROOT / "benches" / "cmp_delay.sp", header, netlist), folder)
@@ -294,12 +310,14 @@ def output_noise(header, netlist, folder, code):
 def silent_resistors(cells, sources, frequency, instances=BLOCK_INSTANCES):
     """Number of the kit's poly resistors in the noise run, each checked to make noise at 1 kHz.
 
-    A resistor model that drops its noise would leave the bias's share out of the estimate.
+    A resistor model that drops its noise would leave the bias's share out of the estimate. A
+    dummy piece with both ends on one net carries no current and makes no noise, so it is not
+    counted.
     """
     checked = 0
     for instance, cell in instances.items():
         for name, nets in subcircuit_nets(cells, cell).items():
-            if not any("__res_" in net for net in nets):
+            if not any("__res_" in net for net in nets) or nets[0] == nets[1]:
                 continue
             parts = [density for device, density in sources.items() if device.startswith(f"{instance}.{name}.")]
             if not parts or not all(np.interp(1e3, frequency, density) > 0 for density in parts):

@@ -24,3 +24,5 @@ class Parameters:
     cmp_frequency: np.ndarray          # Hz of the comparator's noise run
     cmp_noise: np.ndarray              # V^2/Hz at the comparator's input
     noisy_resistors: int = 0           # poly resistors found making noise in the noise run
+    steer_dc_ff: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))  # dC > 0 of the steering runs
+    steer_charge: np.ndarray = dataclasses.field(default_factory=lambda: np.zeros(0))  # C a conversion beyond the ideal DAC's

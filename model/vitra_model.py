@@ -8,12 +8,13 @@ analysis.
 """
 
 import argparse
+import dataclasses
 import math
 import sys
 
 import numpy as np
 
-from blocks import SimulationError, characterise, transistor_gain
+from blocks import SimulationError, characterise, steering_charge, transistor_gain
 
 V_EXCITE = 0.8            # V, step of E
 T_CLOCK = 20e-6           # s, CLK period; one window
@@ -23,6 +24,7 @@ EDGES = 4
 F_LOW = 1.0               # Hz, lower end of the noise integral
 FOLD_HARMONICS = 199      # odd harmonics of the chopper kept in the fold
 FULL_SCALE_FF = 200.0
+STEER_POINTS = np.array([0.125, 0.25, 0.5, 0.75, 1.0])   # of the span, for the steering runs
 
 
 class Model:
@@ -52,15 +54,27 @@ class Model:
         i_d, di_b = self.dac(self.p.common_mode)
         return (i_d + di_b) / self.p.capacitance
 
+    def steering(self, dc_ff):
+        """Charge that the DAC's steering adds to a conversion beyond the ideal currents' (C).
+
+        The runs give it for dC > 0, and the arrays are taken as symmetric, so it is odd in dC.
+        """
+        if len(self.p.steer_dc_ff) == 0:
+            return 0.0
+        points = np.concatenate(([0.0], self.p.steer_dc_ff))
+        charges = np.concatenate(([0.0], self.p.steer_charge))
+        charge = float(np.interp(abs(dc_ff), points, charges))
+        return charge if dc_ff >= 0 else -charge
+
     def pulse(self, dc_ff):
         """Mean signed pulse width by charge balance over one conversion.
 
-        tau = Q_CA / (2 I_D) with Q_CA = 4 Q_edge. The DAC feeds the lower node during the
-        pulse, which climbs from V_cm - |V_d|/2 to V_cm, so I_D is taken at V_cm - |V_d|/4.
-        Past half a window (10 us) the pulse takes its window's second edge, I_D leaves a
-        fixed T_clk I_D, and the rest is balanced by dI_B.
+        tau = (Q_CA + Q_steer) / (2 I_D) with Q_CA = 4 Q_edge. The DAC feeds the lower node
+        during the pulse, which climbs from V_cm - |V_d|/2 to V_cm, so I_D is taken at
+        V_cm - |V_d|/4. Past half a window (10 us) the pulse takes its window's second edge,
+        I_D leaves a fixed T_clk I_D, and the rest is balanced by dI_B.
         """
-        charge = EDGES * self.edge_charge(dc_ff)
+        charge = EDGES * self.edge_charge(dc_ff) + self.steering(dc_ff)
         tau = abs(charge) / (2 * self.dac(self.p.common_mode)[0])
         ramp = self.ramp()
         for _ in range(20):
@@ -70,6 +84,28 @@ class Model:
         if tau > T_CLOCK / 2:
             tau = (abs(charge) - T_CLOCK * (i_d - di_b)) / (2 * di_b)
         return math.copysign(min(tau, T_CLOCK), charge)
+
+    def swaps(self, dc_ff):
+        """tau and V_d at the steering swaps of a settled conversion at dC > 0, POL = 0.
+
+        The pulse ends with V_d at zero, 20 us + tau into the conversion. Each CLK edge swaps the
+        arrays before its charge s arrives, and between edges I_D - dI_B moves V_d by delta a
+        half window, down in the first half of each window and up in the second.
+        """
+        tau = abs(self.pulse(dc_ff))
+        i_d, di_b = self.dac(self.p.common_mode)
+        step = abs(self.edge_charge(abs(dc_ff))) / self.p.capacitance
+        delta = (i_d - di_b) * (T_CLOCK / 2) / self.p.capacitance
+        at_30 = delta * (T_CLOCK / 2 - tau) / (T_CLOCK / 2)
+        at_0 = at_30 + step - delta
+        at_10 = at_0 + step - delta
+        at_20 = at_10 + step + delta
+        return {"tau": tau, "v0": at_0, "v10": at_10, "v20": at_20, "v30": at_30}
+
+    def steer_ff(self):
+        """The steering charge at full scale, in fF of dC."""
+        per_ff = EDGES * np.polyval(np.polyder(self.edge_fit), 0.0)
+        return self.steering(self.span) / per_ff
 
     def gain(self):
         """ns/fF, from the pulses at +-200 fF (the span) as the converter's own two-point run takes it."""
@@ -193,6 +229,15 @@ def cmfb_held(capacitance, reference, tolerance=0.05):
     return abs(capacitance / reference - 1) <= tolerance
 
 
+def steered(parameters, span_ff=FULL_SCALE_FF, code=10):
+    """The parameters with the DAC's steering charge, from DAC runs that follow the V_d that the
+    model without it gives at five points of the span."""
+    plain = Model(parameters, span_ff)
+    points = span_ff * STEER_POINTS
+    charges = steering_charge([plain.swaps(dc) for dc in points], code)
+    return dataclasses.replace(parameters, steer_dc_ff=points, steer_charge=np.array(charges))
+
+
 def figures(model):
     resolution, parts = model.resolution()
     i_d, di_b = model.dac(model.p.common_mode)
@@ -207,6 +252,7 @@ def figures(model):
         ("offset_ff", model.offset()),
         ("inl_pct_fs", model.nonlinearity()),
         ("sign_margin_mv", model.sign_margin() * 1e3),
+        ("steer_fs_ff", model.steer_ff()),
     ]
     rows += [(f"noise_{block}_ff", value) for block, value in sorted(parts.items())]
     rows.append(("noisy_resistors", model.p.noisy_resistors))
@@ -220,12 +266,12 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.run == "bench":
-            model = Model(characterise())
+            model = Model(steered(characterise()))
             rows = figures(model)
             measured = transistor_gain()
             rows += [("transistor_gain_ns_per_ff", measured), ("gain_error_pct", gain_error(model.gain(), measured))]
         elif args.run == "transfer":
-            model = Model(characterise())
+            model = Model(steered(characterise()))
             rows = []
             for dc in np.linspace(-250, 250, 41):
                 rows += [("point_ff", dc), ("tau_us", model.pulse(dc) * 1e6)]
@@ -237,7 +283,8 @@ def main(argv=None):
                 parameters = characterise(code=code, shared=shared)
                 reference = reference or parameters.capacitance
                 # the span whose full-scale pulse is 8 us, as at code 10 and 200 fF
-                model = Model(parameters, span_ff=min(FULL_SCALE_FF, 20.0 * code))
+                span = min(FULL_SCALE_FF, 20.0 * code)
+                model = Model(steered(parameters, span, code), span_ff=span)
                 rows += [("code", code), ("common_mode_v", parameters.common_mode),
                          ("cmfb_held", int(cmfb_held(parameters.capacitance, reference))),
                          ("gain_ns_per_ff", model.gain()), ("resolution_ff", model.resolution()[0])]

@@ -28,9 +28,9 @@ CHARACTERISTICS = [
     ("CMFB phase margin", "", ["cmfb_phase_margin"], "deg", 1.0, "extracted"),
     ("Input loop phase margin", "gx and gr", ["input_loop_phase_margin"], "deg", 1.0, "extracted"),
     ("Chopped DC differential current", "mean +- 3 sigma, 10 samples, tt", ["chop_current"], "nA", 1.0, "extracted"),
-    ("dI_B / I_D", "code 10, 10 samples, tt", ["idac_ratio"], "", 1.0, "schematic"),
-    ("Comparator delay", "10 mV/us ramp", ["cmp_delay", "cmp_delay_mismatch"], "ns", 1.0, "schematic"),
-    ("Comparator offset", "mean +- 3 sigma, 20 samples, tt", ["cmp_offset"], "mV", 1.0, "schematic"),
+    ("dI_B / I_D", "code 10, 10 samples, tt", ["idac_ratio"], "", 1.0, "extracted"),
+    ("Comparator delay", "10 mV/us ramp", ["cmp_delay", "cmp_delay_mismatch"], "ns", 1.0, "extracted"),
+    ("Comparator offset", "mean +- 3 sigma, 20 samples, tt", ["cmp_offset"], "mV", 1.0, "extracted"),
     ("Model gain against transistors", "same corner", ["model_gain"], "%", 1.0, "model"),
     ("Edge charge transfer, 99.9%", "full-scale edge, from its CLK edge, both edges", ["edge_transfer"], "us", 1.0, "extracted"),
     ("Third pulse after a step", "four same-sign steps at two phases, against pulses 6 to 8", ["settle_step"], "fF", 1.0, "extracted"),
@@ -42,8 +42,7 @@ CHARACTERISTICS = [
 SLOWEST_AT_TT = {"Sign-change latency", "Bias start-up, 1 us ramp", "Bias start-up, 1 ms ramp"}
 
 SOURCES = {
-    "extracted": "extracted camp, other blocks schematic",
-    "schematic": "schematic",
+    "extracted": "extracted, all five blocks",
     "model": "model",
 }
 

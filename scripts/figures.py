@@ -111,6 +111,31 @@ def drift(waves):
         yield ("fs_drift_pct", (max(values) - min(values)) / np.mean(values) * 100)
 
 
+def supply(waves):
+    """Full-scale width at each supply and its spread over the supply range, in % of its mean
+    and per volt ({volts: wave})."""
+    if len(waves) < 2:
+        raise WaveformError(f"supply needs runs at two supplies or more, found {len(waves)}")
+    widths = {}
+    for volts, wave in sorted(waves.items()):
+        for side, (_, value) in zip(("positive", "negative"), [pair for pair in convert(wave) if pair[0] == "tau_fs_us"]):
+            widths.setdefault(side, []).append(value)
+            yield (f"tau_{side}_{volts:g}v_us", value)
+    span = max(waves) - min(waves)
+    for values in widths.values():
+        spread = (values[-1] - values[0]) / np.mean(values) * 100
+        yield ("fs_supply_pct", spread)
+        yield ("fs_supply_pct_per_v", spread / span)
+
+
+def volts(path):
+    """The supply in a file name pwm_<volts>v.txt."""
+    try:
+        return float(path.stem.split("_", 1)[1].removesuffix("v"))
+    except (IndexError, ValueError):
+        raise WaveformError(f"{path}: the name does not give a supply as pwm_<volts>v.txt") from None
+
+
 def temperature(path):
     """The Celsius temperature in a file name pwm_<celsius>.txt."""
     try:
@@ -239,7 +264,7 @@ FIGURES = {"convert": convert, "linearity": linearity, "sign": latency, "offset"
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted([*FIGURES, *SETTLE_EVENTS, "drift", "listing"]))
+    parser.add_argument("bench", choices=sorted([*FIGURES, *SETTLE_EVENTS, "drift", "supply", "listing"]))
     parser.add_argument("waveform", nargs="?", help="wrdata file; default: pwm.txt in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -248,6 +273,10 @@ def main(argv=None):
             # one file a temperature, pwm_<celsius>.txt
             paths = [Path(args.waveform)] if args.waveform else sorted(folder.glob("pwm_*.txt"))
             figures = list(drift({temperature(path): read_waveform(path) for path in paths}))
+        elif args.bench == "supply":
+            # one file a supply, pwm_<volts>v.txt
+            paths = [Path(args.waveform)] if args.waveform else sorted(folder.glob("pwm_*v.txt"))
+            figures = list(supply({volts(path): read_waveform(path) for path in paths}))
         elif args.bench == "listing":
             print("\n".join(listing(read_waveform(args.waveform or folder / "pwm.txt"))))
             return 0

@@ -183,6 +183,25 @@ def test_drift_needs_two_temperatures(tmp_path):
         list(figures.drift({27.0: full_scale_wave(tmp_path / "w.txt", 8e-6)}))
 
 
+@pytest.mark.parametrize("order", [(8.0e-6, 8.16e-6), (8.16e-6, 8.0e-6)])
+def test_supply_spread_keeps_its_sign_in_both_orders(tmp_path, order):
+    waves = {volts: full_scale_wave(tmp_path / f"w{volts}.txt", width) for volts, width in zip((1.62, 1.98), order)}
+    result = list(figures.supply(waves))
+    # 0.16 us about an 8.08 us mean over 0.36 V, signed from the low supply to the high one
+    sign = 1 if order[1] > order[0] else -1
+    assert values(result, "fs_supply_pct") == pytest.approx([sign * 1.98] * 2, abs=0.02)
+    assert values(result, "fs_supply_pct_per_v") == pytest.approx([sign * 5.50] * 2, abs=0.05)
+    assert values(result, "tau_positive_1.62v_us") == pytest.approx([order[0] * 1e6], abs=0.01)
+
+
+def test_supply_file_names(tmp_path):
+    assert figures.volts(tmp_path / "pwm_1.62v.txt") == 1.62
+    with pytest.raises(WaveformError, match="does not give a supply"):
+        figures.volts(tmp_path / "pwm_low.txt")
+    with pytest.raises(WaveformError, match="two supplies"):
+        list(figures.supply({1.8: full_scale_wave(tmp_path / "w.txt", 8e-6)}))
+
+
 def test_listing_gives_each_pulse_with_its_sign(tmp_path):
     # a positive pulse of 3 us, then a negative one of 2 us and an over-range one
     path = waveform(tmp_path / "w.txt", [(1, 3e-6), (4, 2e-6), (7, 30e-6)], [(0, 75.0), (FIRST_EDGE + 3 * PERIOD, -40.0)],

@@ -48,6 +48,32 @@ def test_plan_transfer():
     assert model.ramp() == pytest.approx(9.5e3, rel=1e-6)
 
 
+def test_steering_charge_is_odd_and_shortens_both_signs():
+    # -40 fC a conversion at 200 fF is 12.5 fF of dC at 3.2 fC/fF: 7.5 us instead of 8
+    parameters = ideal()
+    parameters.steer_dc_ff = np.array([100.0, 200.0])
+    parameters.steer_charge = np.array([-20e-15, -40e-15])
+    model = Model(parameters)
+    assert model.pulse(200) == pytest.approx(7.5e-6, rel=1e-6)
+    assert model.pulse(-200) == pytest.approx(-7.5e-6, rel=1e-6)
+    assert model.pulse(50) == pytest.approx(1.875e-6, rel=1e-6)
+    assert model.steer_ff() == pytest.approx(-12.5, rel=1e-6)
+    assert Model(ideal()).steer_ff() == 0.0
+
+
+def test_swaps_close_the_conversion():
+    # 20 mV a step at 200 fF and 4 nA x 10 us / 8 pF = 5 mV a half window; the pulse takes
+    # the three steps before it and its own, less the I_D - dI_B of its 8 us
+    swaps = Model(ideal()).swaps(200)
+    assert swaps["tau"] == pytest.approx(8e-6, rel=1e-6)
+    assert swaps["v30"] == pytest.approx(1e-3, rel=1e-6)
+    assert swaps["v0"] == pytest.approx(16e-3, rel=1e-6)
+    assert swaps["v10"] == pytest.approx(31e-3, rel=1e-6)
+    assert swaps["v20"] == pytest.approx(56e-3, rel=1e-6)
+    ramp = (40e-9 + 36e-9) / 8e-12
+    assert swaps["v20"] + 20e-3 - ramp * swaps["tau"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_half_the_dac_current_doubles_the_pulse():
     assert Model(ideal(i_d=20e-9, di_b=18e-9)).pulse(100) == pytest.approx(8e-6, rel=1e-6)
 
@@ -208,10 +234,12 @@ def test_devices_on_the_outputs_are_found():
 def test_every_poly_resistor_must_make_noise():
     cells = (".subckt bias_beta vdd vss ib_ca ib_cmp\n"
              "XR1 rtop r12 vss sky130_fd_pr__res_high_po w=0.35 l=70\n"
+             "XR9 vss vss vss sky130_fd_pr__res_high_po_0p35 l=70\n"
              "XMN1 n1 n1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1\n.ends bias_beta\n")
     instances = {"xbias": "bias_beta"}
     frequency = np.array([1.0, 1e6])
     noisy = {"xbias.xr1.rbody": np.array([1e-12, 1e-12]), "xbias.xr1.rhead": np.array([1e-13, 1e-13])}
+    # the dummy piece XR9 makes no noise and is not counted
     assert blocks.silent_resistors(cells, noisy, frequency, instances) == 1
     silent = dict(noisy, **{"xbias.xr1.rhead": np.zeros(2)})
     with pytest.raises(blocks.SimulationError, match="xbias.xr1"):

@@ -272,3 +272,35 @@ The redrawn delay line changed other rows too (CI of 16b9dff against CI of ee7ad
 ### CPU time of the new rows
 
 In the CI run of 16b9dff, settle_step took 19.5 minutes of simulation over its three corners, settle_sign 7.2, settle_reset 4.4 and edge_transfer 2.3, 33.4 minutes together, and the signoff runs 132.1 CPU minutes in all (GNU time), with 18.5 minutes of wall time and about 20.5 minutes for the whole of .ci/run. The decks that did not change took 98.7 minutes against 77.0 in the CI run of ee7aded, with the same Newton iterations and time points (linearity at tt: 175,519 against 175,633 iterations, 272 against 193 s, the matrix load 1.09 against 0.76 ms an iteration), so this machine ran about 28% slower in that run; the convert deck alone afterwards took 45 s against 59 s in the run. At the speed of the ee7aded run the total would be about 103 minutes, over the 100 planned, and it stays an open item (ci-time). The linearity, offset and sign decks were not shortened, because single conversions do not yet settle by the third pulse.
+
+## Every block drawn
+
+The integrator, the DAC, the comparator and the bias are now drawn like the amplifier, each by its own script in layout/ on the shared helpers of layout/kit.py, and each passes its own configuration (signoff/integ.toml, idac.toml, cmp.toml and bias_beta.toml: DRC, LVS, extraction and one row at every corner). signoff/vitra.toml simulates all five extractions. The figures below are from `signoff run` of each block's configuration and from `signoff sim signoff/vitra.toml BENCH --corner tt` on 2026-12-24, extracted.
+
+### Integrator
+
+The vss bottom plate first took its via2 under a capacitor, which Magic's rules refuse (capm.8 and via2.4). A met3 tab below the plate now carries the via. The two output tracks of each row first lay 1 um apart and coupled outp to outn by 28.9 fF. At 3 um it is 20.6 fF. The capacitance of outp and of outn to ground, reset open, agrees within 0.013% at tt (8.440 and 8.441 pF, integ_match).
+
+### Bias
+
+The drawn bias gave clean DRC and LVS at the first try. Its block bench first lost its figures after the second transient, because ngspice keeps a vector with the plot it was made in, so the figures now cross to the second run as text. A measure of the upper crossing also failed when the current never overshot, and signoff counts a failed measure as a failed run, so that measure runs only after an overshoot. The bias settles within 5% 0.50, 1.07 and 0.42 us after the fast ramp (tt, ss_cold, ff_hot) at 244, 201 and 313 nA. With the start-up device removed, a scratch run took 54 us instead of 0.46 us, so the bench sees a start-up that does not work.
+
+### DAC
+
+With every bus column left of the array, each tail track crossed the array from its edge, the tails carried 29 to 165 fF, and benches/idac_charge.sp moved by -0.47 fF of dC per mV of V_d against -0.06 on the schematic. The bus now runs under the array's centre with the nmos group left of it and the pmos group right of it, which brought the tails to 20 to 105 fF. Three drawing faults were then met and fixed: the two switch groups' tracks crossed the bus at the same heights and shorted the steering gates onto db in LVS (the pmos group now starts half a track pitch higher, and the script asserts it), the half-pitch offset left a 0.13 um met2 notch between via2 pads (now joined), and array rows with channels of different heights put the centroid off in um though it held in rows and columns (every row now has the busiest row's channel). The reference and bits 1 to 4 of both arrays now sit at the centre within 1 nm, and bit 0's single units at (-0.35, -0.18) and (+0.35, -0.18) um.
+
+In the converter the first extraction stopped ngspice 1 ns into every run ("timestep too small", trouble with node e). It ran with the default solver instead of KLU, and with KLU it ran only after 2 pF was put on node e, at five times the Newton iterations of the schematic DAC (160,387 for the convert deck). A bisection over the extraction's 711 capacitors found no single one responsible, and grounding every capacitor that touched outp or outn (instead of coupling it) brought the iterations down to the schematic's. The steering gate tracks ran beside the output tracks in the switch row's channel, about 1.5 fF from each gate to its output. The outputs now lie between vss and a vdd shield and the four steering gates between two vdd shields at the top of the channel, which removed that coupling. KLU still needed 635,398 iterations for the first 60 us where the default solver needed 4,259, so the converter decks now use ngspice's default solver (benches/rig.inc and settle_reset.sp), whose convert run took 67 s against about 44 s before the DAC was drawn.
+
+The tails' wiring is inherent in a spread common-centroid array, and the steering charge stays at about -0.29 fF of dC per mV of V_d (idac_charge at tt: -4.86 and +6.90 fF at +20 and -20 mV), five times the schematic's. At the 15 mV that V_d reaches at the swaps this is about 4 fF, which shows in the converter: the nonlinearity rose from 0.073 to 0.26 %FS at tt and the full-scale pulse fell from 7.98 to 7.78 us, while the offset is -5.1 to +6.6 fF at 3 sigma over 30 samples (signoff sim at tt, all five blocks drawn). Spacing the tail tracks 2 um apart cut their capacitance by only 7% for 15% more area, and was not kept.
+
+### Comparator
+
+Drawn like the amplifier, with every net on a met3 column, the comparator took 120 ns at tt and 150 ns at ss_cold: the gain node, the first inverter's output and the output ran side by side, and each preamp output carried 25 to 45 fF. It is now an nmos row and a pmos row facing each other across one routing channel with short local tracks. Where an nmos and a pmos stub met at one x in that channel they shorted, so the placement now keeps them apart. The shared transistor drawer's 0.62 um source and drain regions cost 4.4 ns at ss_cold in junction capacitance against the schematic's 0.29 um, so the script draws its devices with tight contacts. Moving the sources to the far sides, the inputs below the nmos row, and the tracks to a 0.6 um pitch took ss_cold from 77.7 to 63.6 ns, turning the first inverter's drains away from the gain track took it to 57.6 ns, and turning the preamp loads so that their gates cross the diffusion took it to 56.0 ns. The input columns first came within 1.2 um of the MIM bottom plates (capm.2b and capm.11), and the 1.5 um capacitors got no via3 from the shared MIM drawer, which now places one at the centre of a plate too small for its array. The pair and its loads are split into parallel halves for their common-centroid rows, with the same totals.
+
+The delay is 45.5, 56.0 and 39.4 ns (tt, ss_cold, ff_hot, cmp_block). In a scratch configuration with the schematic bias, one of 20 mismatch samples at tt gave 62.6 ns, where its gain stage was steered at the trip point (mid_p - mid_n 143 mV against 38 mV nominal). In signoff/vitra.toml, with every block drawn, the 20 samples give 42.9 to 53.8 ns and an offset of -8.2 to +8.8 mV at 3 sigma, so both rows hold, with less margin than the schematic's 35.3 to 45.4 ns and -5.5 to +7.1 mV.
+
+### The model against the drawn DAC
+
+With every block drawn, the model's gain first missed the transistors by 4.2% at tt (8.12 us against 7.78 us at 200 fF), because the model had no term for the DAC's steering charge. A block run now takes it (model/decks/idac_steer.sp): the drawn DAC is stepped through one settled conversion with the integrator nodes following the V_d that the model gives at each swap, at five points of the span, and the charge beyond the ideal currents' -2 I_D tau goes into the charge balance, odd in dC. At tt it is -6.0 fF of dC at full scale, and the gain error is 1.09% (`signoff sim signoff/vitra.toml model --corner tt`). A run's first conversion sets the tails up, and the second repeats each later one to 10 aC, so the run measures the second.
+
+The model's noise check also stopped on the drawn bias, whose dummy resistor pieces have both ends on vss and make no noise. Pieces with both ends on one net are no longer counted.
