@@ -56,6 +56,22 @@ The figures are from the `signoff run` that `.ci/run` made on a clean clone of c
 
 The flow rows time the logic at the kit's slow and fast Liberty in one run. The four planted faults were each caught: the divider resetting CK2 high (logic bench), a DAC unit on the wrong bit (idac_ratio), the comparator's inputs swapped (cmp_delay), and a CMFB tail gate drawn on the wrong net in the amplifier's layout (LVS). signoff/camp.toml passed with zero DRC errors and an LVS match of 215 devices, and signoff/vitra_crossings.toml holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors (0.40 us and 38.9 ns), where both once failed. `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts at tt, at 7.93 to 7.98 us and 2.55 to 2.56 us (`make records`, doc/records). At ss_cold the CMFB's range ends near code 26, so codes 1 to 26 are specified (doc/datasheet.md).
 
+## Layout
+
+Every analog block is drawn by its own short klayout.db script in layout/ on the layers, rules, contact stacks and transistor drawer of layout/kit.py, and passes its own configuration in signoff/ with zero DRC errors, an LVS match and one row on its extraction at every corner. The converter's benches simulate all five extractions (capacitance only). The wire loads between the blocks in cells/vitra_duty.spice are still estimates, because the top level is not drawn.
+
+| block | area | devices (LVS) | drawn matching | row of its own configuration | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| camp | 111,370 um2 | 215 | common-centroid mirrors and sources, shielded chop lines | CMFB phase margin, 50 deg min | 58.6 deg | 59.2 deg | 54.7 deg |
+| integ | 14,594 um2 | 18 | 2 pF MIM units ABBA over BAAB, equal top-plate tracks | outp against outn capacitance, +-0.5 % | -0.013 % | -0.012 % | -0.015 % |
+| idac | 46,071 um2 | 162 | one common-centroid array of 94 units with dummies, shielded steering | dI_B / I_D, 0.85 to 0.95 | 0.900 | 0.900 | 0.900 |
+| cmp | 2,824 um2 | 54 | common-centroid input pair and loads, matched input tracks | delay on a 10 mV/us ramp, 60 ns max | 45.8 ns | 56.0 ns | 39.4 ns |
+| bias_beta | 3,166 um2 | 22 | unit at the centre of the eight, six res_high_po pieces with end dummies | start-up after a 1 us ramp, 100 us max | 0.50 us | 1.07 us | 0.42 us |
+
+The figures are from the CI run of commit 5d90013. `make plots` draws the blocks side by side into doc/layout.png. doc/design_notes.md (Every block drawn) keeps what went wrong on the way. The drawn DAC carries about five times the steering charge of its schematic, because the tails reach units spread over the whole array, and this lowered the gain by about 2% and raised the nonlinearity (idac_charge record).
+
+![drawn blocks](doc/layout.png)
+
 ## Ports
 
 | port | direction | description |
