@@ -68,7 +68,7 @@ Every analog block is drawn by its own short klayout.db script in layout/ on the
 | cmp | 2,824 um2 | 54 | common-centroid input pair and loads, matched input tracks | delay on a 10 mV/us ramp, 60 ns max | 45.8 ns | 56.0 ns | 39.4 ns |
 | bias_beta | 3,166 um2 | 22 | unit at the centre of the eight, six res_high_po pieces with end dummies | start-up after a 1 us ramp, 100 us max | 0.50 us | 1.07 us | 0.42 us |
 
-The figures are from the CI run of commit 5d90013. `make plots` draws the blocks side by side into doc/layout.png. doc/design_notes.md (Every block drawn) keeps what went wrong on the way. The drawn DAC carries about five times the steering charge of its schematic, because the tails reach units spread over the whole array, and this lowered the gain by about 2% and raised the nonlinearity (idac_charge record).
+The figures are from the CI run of commit 5d90013, which ended SIGNOFF PASS on every block configuration and on signoff/vitra_crossings.toml and SIGNOFF OPEN on signoff/vitra.toml with only edge_transfer, settle_step and settle_sign failing (signoff/pending), and caught all three planted faults. Its signoff runs took 238.5 CPU minutes (GNU time) and 33.8 minutes of wall time on 8 cores, against the 100 and 25 planned (open item ci-time): with the drawn DAC the converter decks run on ngspice's default solver. The results table below is still that of the CI run of 16b9dff with only the current amplifier drawn; the datasheet's table of characteristics gives the run of 5d90013. `make plots` draws the blocks side by side into doc/layout.png. doc/design_notes.md (Every block drawn) keeps what went wrong on the way. The drawn DAC carries about five times the steering charge of its schematic, because the tails reach units spread over the whole array, and this lowered the gain by about 2% and raised the nonlinearity (idac_charge record).
 
 ![drawn blocks](doc/layout.png)
 

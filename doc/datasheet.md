@@ -2,7 +2,7 @@
 
 vitra-duty reads a differential capacitive sensor (a MEMS accelerometer or pressure cell of 1 pF +- dC per side) and puts dC out as the width of a pulse on one digital pin. A microcontroller measures the pulse with a timer input and reads the sign from the half of the conversion that holds it. The IP runs on SKY130 at 1.62 to 1.98 V and 0 to 70 C, converts +-200 fF into +-8 us at the nominal code, and takes 17.0 uW at 1.8 V and 27 C (power row of the CI run of commit 16b9dff, extracted current amplifier).
 
-Each figure below says whether it comes from the model, from the schematic, or from the extracted layout of the current amplifier with the other blocks as schematics, and which run made it. The resolution is an estimate from small-signal noise analysis (ngspice has no periodic noise analysis), and is labelled so wherever it appears.
+Each figure below says whether it comes from the model, from the schematic, or from extracted layouts, and which run made it. The table of electrical characteristics is from the CI run of commit 5d90013 with all five blocks extracted; the prose sections still quote the CI run of 16b9dff (extracted current amplifier, other blocks schematic) and the records made before the other four blocks were drawn, where they name them. The resolution is an estimate from small-signal noise analysis (ngspice has no periodic noise analysis), and is labelled so wherever it appears.
 
 ## How it works
 
