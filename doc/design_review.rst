@@ -215,6 +215,12 @@ those of ``signoff/vitra.toml``, which CI judges at every corner.
        and settle_sign are listed as open.
      - edge_transfer; settle_step, settle_reset and settle_sign at every corner (CI run of
        16b9dff); ``make records``: samesign, points, clockstop, overrange.
+   * - R21
+     - medium
+     - Code 26 at ss_cold after a supply ramp: the DAC lifts the common mode past the CMFB's
+       range before bias settles, so pulses come out short.
+     - Only code 10 is specified.
+     - Run from a 1 us ramp.
 
 Below about 5 fF the polarity may alternate, with a short pulse of the other sign, but the charge
 is kept and the mean signed width follows dC. ``make records``: deadband at 0, +-2 and +-5 fF.

@@ -22,7 +22,7 @@ CHARACTERISTICS = [
     ("Full-scale drift", "0 to 70 C, tt", ["drift"], "%", 1.0, "extracted"),
     ("Sign-change latency", "+-10 to +-200 fF, mismatch at tt", ["sign_detection", "sign_unequal", "sign_small_mismatch"],
      "CLK periods", 1.0, "extracted"),
-    ("Supply power", "converting, 1.8 V, tt", ["power"], "uW", 1.0, "extracted"),
+    ("Supply power", "converting, +100 fF, 1.8 V, tt", ["power"], "uW", 1.0, "extracted"),
     ("Bias start-up, 1 us ramp", "to 5% of final current, after the ramp", ["bias_startup#0"], "us", 1.0, "extracted"),
     ("Bias start-up, 1 ms ramp", "the same; 0 when settled before the ramp ends", ["bias_startup#1"], "us", 1.0, "extracted"),
     ("CMFB phase margin", "", ["cmfb_phase_margin"], "deg", 1.0, "extracted"),

@@ -36,7 +36,7 @@ The figures are from the `signoff run` that `.ci/run` made on a clean clone of c
 | zero-dC offset, mean +- 3 sigma, 30 samples | +-25 fF | -4.39 to +4.47 fF | | | extracted | offset |
 | full-scale drift, 0 to 70 C | 2 % | 0.25 % | | | extracted | drift |
 | CMFB phase margin | 50 deg | 58.6 deg | 59.3 deg | 54.7 deg | extracted | cmfb |
-| supply power | 36 uW | 17.0 uW | | | extracted | power |
+| supply power, +100 fF (higher near dC = 0, see doc/datasheet.md) | 36 uW | 17.0 uW | | | extracted | power |
 | bias start-up, 1 us ramp (the 1 ms ramp settles before its end, 0 us, at every corner) | 100 us | 0.18 us | 0.38 us | 0.37 us | extracted | startup |
 | model gain against a two-point transistor run | 3 % | 0.69 % | 0.20 % | 0.75 % | model | model |
 | logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | RTL in Icarus | logic |
@@ -54,7 +54,7 @@ The figures are from the `signoff run` that `.ci/run` made on a clean clone of c
 | third pulse after reset, +200 and -100 fF (own row) | +-1 fF | -0.25 fF | -0.39 fF | -0.29 fF | extracted | settle_reset |
 | third pulse of a new sign, +200 to -50 and -30 to +30 fF (own row, open) | +-1 fF | 2.57 fF | 2.63 fF | 1.78 fF | extracted | settle_sign |
 
-The flow rows time the logic at the kit's slow and fast Liberty in one run. The four planted faults were each caught: the divider resetting CK2 high (logic bench), a DAC unit on the wrong bit (idac_ratio), the comparator's inputs swapped (cmp_delay), and a CMFB tail gate drawn on the wrong net in the amplifier's layout (LVS). signoff/camp.toml passed with zero DRC errors and an LVS match of 215 devices, and signoff/vitra_crossings.toml holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors (0.40 us and 38.9 ns), where both once failed. `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts at tt, at 7.93 to 7.98 us and 2.55 to 2.56 us (`make records`, doc/records). At ss_cold the CMFB's range ends near code 26, so codes 1 to 26 are specified (doc/datasheet.md).
+The flow rows time the logic at the kit's slow and fast Liberty in one run. The four planted faults were each caught: the divider resetting CK2 high (logic bench), a DAC unit on the wrong bit (idac_ratio), the comparator's inputs swapped (cmp_delay), and a CMFB tail gate drawn on the wrong net in the amplifier's layout (LVS). signoff/camp.toml passed with zero DRC errors and an LVS match of 215 devices, and signoff/vitra_crossings.toml holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors (0.40 us and 38.9 ns), where both once failed. `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts at tt, at 7.93 to 7.98 us and 2.55 to 2.56 us (`make records`, doc/records). These runs start from the operating point. After a supply ramp at ss_cold code 26 fails, because the CMFB is out of its range and the common mode stays high, so code 10 is the code specified (doc/datasheet.md, DAC code).
 
 ## Layout
 
@@ -79,14 +79,14 @@ The figures are from the CI run of commit 5d90013, which ended SIGNOFF PASS on e
 | vdd, vss | supply | 1.62 to 1.98 V, 0 to 70 C |
 | clk | input | 50 kHz, 50% duty, CMOS levels |
 | rst_n | input | active low; release it while CLK is low, at least 1 us from a rising edge |
-| inx, inr | analog | sensing nodes of C_x and C_r |
+| inx, inr | analog | sensing nodes, C_x = 1 pF + dC on inx, C_r = 1 pF - dC on inr |
 | iref | analog | 128 nA drawn out of the pin |
-| b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 nominal, 1 to 26 at every corner |
+| b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 specified (see doc/datasheet.md, DAC code) |
 | pwm | output | the pulse, 10 pF load |
 
 CK2 goes high at the first CLK rising edge after rst_n is released, so the first whole CLK period after release is a CK2-high window, and windows alternate from there. A pulse in a CK2-low window means dC > 0, a pulse in a CK2-high window dC < 0. A pulse that fills its whole window marks over-range, and the integrator is then reset in the first half of the next window. The excitation E must change 50 to 200 ns after each CLK edge (high while CLK is high) so that the chopper has switched before the charge arrives. rst_n must be asserted after any stop of CLK, because a stopped clock freezes the steering and the integrator winds away.
 
-Every pulse removes charge that the sensor delivered, so the sum of the signed pulses is exact, but a single pulse carries the edges since the last one and some pulses do not give the magnitude. Read the magnitude from the fifth pulse after any of the events below, or better from a mean over several conversions. In the settling decks of the CI run of 16b9dff at tt, ss_cold and ff_hot (steps of +70 to +100, +100 to +70, +200 to +50 and -10 to -40 fF at two phases against CLK, reset at +200 and -100 fF, and changes of sign from +200 to -50 and -30 to +30 fF) the fifth pulse was within 0.90 fF of the settled width and the fourth within 0.99 fF, and after reset the third was within 0.39 fF. The third pulse after a step or a change of sign was up to 3.38 fF off, so the plan's rule of reading the second pulse does not hold yet (signoff/pending). The records in doc/records (`make records`, tt) show each case conversion by conversion.
+Every pulse removes charge that the sensor delivered, so the sum of the signed pulses is exact, but a single pulse carries the edges since the last one and some pulses do not give the magnitude. Read the magnitude from the fifth pulse after any of the events below, or better from a mean over several conversions. In the settling decks of the CI run of 16b9dff at tt, ss_cold and ff_hot (steps of +70 to +100, +100 to +70, +200 to +50 and -10 to -40 fF at two phases against CLK, reset at +200 and -100 fF, and changes of sign from +200 to -50 and -30 to +30 fF) the fifth pulse was within 0.90 fF of the settled width and the fourth within 0.99 fF, and after the resets at +200 and -100 fF the third was within 0.39 fF. At smaller dC, such as +-50 fF, the third pulse after a reset is more than 1 fF off (a run at +-50 fF, tt and code 10, with the settling deck's reset timing), so the fifth-pulse rule applies after a reset too. The third pulse after a step or a change of sign was up to 3.38 fF off, so the plan's rule of reading the second pulse does not hold yet (signoff/pending). The records in doc/records (`make records`, tt) show each case conversion by conversion.
 
 | event | first pulses after it (tt) | record |
 |---|---|---|

@@ -1,6 +1,6 @@
 # vitra-duty datasheet
 
-vitra-duty reads a differential capacitive sensor (a MEMS accelerometer or pressure cell of 1 pF +- dC per side) and puts dC out as the width of a pulse on one digital pin. A microcontroller measures the pulse with a timer input and reads the sign from the half of the conversion that holds it. The IP runs on SKY130 at 1.62 to 1.98 V and 0 to 70 C, converts +-200 fF into +-8 us at the nominal code, and takes 17.0 uW at 1.8 V and 27 C (power row of the CI run of commit 16b9dff, extracted current amplifier).
+vitra-duty reads a differential capacitive sensor (a MEMS accelerometer or pressure cell of 1 pF +- dC per side) and puts dC out as the width of a pulse on one digital pin. A microcontroller measures the pulse with a timer input and reads the sign from the half of the conversion that holds it. The IP runs on SKY130 at 1.62 to 1.98 V and 0 to 70 C, converts +-200 fF into +-8 us at the nominal code, and takes 17.0 uW at 1.8 V, 27 C and +100 fF (power row of the CI run of commit 16b9dff, extracted current amplifier). Near dC = 0 it takes more, because the comparator's inputs then rest near its threshold and its output switches several times a conversion.
 
 Each figure below says whether it comes from the model, from the schematic, or from extracted layouts, and which run made it. The table of electrical characteristics is from the CI run of commit 5d90013 with all five blocks extracted; the prose sections still quote the CI run of 16b9dff (extracted current amplifier, other blocks schematic) and the records made before the other four blocks were drawn, where they name them. The resolution is an estimate from small-signal noise analysis (ngspice has no periodic noise analysis), and is labelled so wherever it appears.
 
@@ -39,9 +39,9 @@ The control logic reads the comparator at every rising CLK edge in the sense of 
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 50 kHz, 50% duty, CMOS levels |
 | rst_n | input | active low; release it while CLK is low, at least 1 us from a rising edge; assert it after any stop of CLK |
-| inx, inr | analog | sensing nodes of C_x and C_r, held near 0.46 V |
+| inx, inr | analog | sensing nodes, C_x = 1 pF + dC on inx, C_r = 1 pF - dC on inr, held near 0.46 V |
 | iref | analog | 128 nA reference current drawn out of the pin |
-| b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 nominal, 1 to 26 at every corner |
+| b0 to b4 | input | static DAC code, I_D = 4 nA x code, 10 specified (see DAC code) |
 | pwm | output | the pulse, for up to 10 pF |
 
 The sensor's common electrode is driven by the system with E: 0 to 0.8 V, high while CLK is high, changing 50 to 200 ns after each CLK edge so that the chopper has switched before the charge arrives.
@@ -67,7 +67,7 @@ CK2 is CLK divided by two, and goes high at the first rising CLK edge after rst_
 
 ## Reading single conversions
 
-The mean of the signed pulses follows dC exactly, because every pulse removes charge that the sensor delivered. A single pulse, however, carries the edges that arrived since the last pulse ended, so some pulses do not give the magnitude. Read the magnitude from the fifth pulse after any of the events below, or from a mean over several conversions. In the settling decks of the CI run of 16b9dff at tt, ss_cold and ff_hot the fifth pulse after a step, a reset or a change of sign was within 0.90 fF of the settled width, the fourth within 0.99 fF, and after reset the third within 0.39 fF (extracted current amplifier).
+The mean of the signed pulses follows dC exactly, because every pulse removes charge that the sensor delivered. A single pulse, however, carries the edges that arrived since the last pulse ended, so some pulses do not give the magnitude. Read the magnitude from the fifth pulse after any of the events below, or from a mean over several conversions. In the settling decks of the CI run of 16b9dff at tt, ss_cold and ff_hot the fifth pulse after a step, a reset or a change of sign was within 0.90 fF of the settled width, the fourth within 0.99 fF, and after a reset at +200 and -100 fF the third was within 0.39 fF (extracted current amplifier). At smaller dC, such as +-50 fF, the third pulse after a reset is more than 1 fF off (a run at +-50 fF, tt and code 10, with the settling deck's reset timing), so the fifth-pulse rule applies after a reset too.
 
 | event | first pulses after it (tt) | record |
 |---|---|---|
@@ -90,7 +90,9 @@ Below about 5 fF the polarity can alternate from one conversion to the next, wit
 
 ## DAC code
 
-The code sets I_D and so the gain, 399 ns/fF at code 1 and 15.4 ns/fF at code 26 (model at tt, model_codes record) over the span that gives an 8 us full-scale pulse (200 fF, or 20 fF x code below code 10). I_D and dI_B always flow into the integrator, and the amplifier's CMFB takes their sum. At ss, 1.62 V and 0 C its range ends near code 26. In transistor runs there (`signoff sim signoff/vitra.toml convert --at code=N --corner ss_cold`, extracted current amplifier, 700 us each, described in the design notes) code 26 settled with the integrator's common mode at 1.06 V, at code 27 the common mode was still climbing after 700 us, and at code 31 the pulses lost their sign. Codes 27 to 31 work at tt (2.55 to 2.56 us at code 31 and 200 fF, convert_code31 record, extracted) and in the model at ff_hot (model_codes record), but are not specified.
+The code sets I_D and so the gain, 399 ns/fF at code 1 and 15.4 ns/fF at code 26 (model at tt, model_codes record) over the span that gives an 8 us full-scale pulse (200 fF, or 20 fF x code below code 10). Code 10 is the code specified. The specification's rows are set there, and no other code has been shown to work at every corner in a run from a supply ramp.
+
+I_D and dI_B always flow into the integrator, and the amplifier's CMFB takes their sum, so a higher code needs more of the CMFB's range. At ss, 1.62 V and 0 C with high resistors and capacitors, code 26 fails after a supply ramp from 0 V (a 1 us ramp with no initial condition, +200 fF, all five blocks extracted, rst_n released at 15 us). The DAC's current lifts the integrator's common mode before the amplifier is biased, the CMFB is then out of its range and has no loop gain to pull it back, and the common mode stays high, so the pulses come out short. Code 26 settled there only in runs started from the operating point (`signoff sim signoff/vitra.toml convert --at code=N --corner ss_cold`, extracted current amplifier, 700 us each, described in the design notes), with the common mode at 1.06 V. In the same runs the common mode at code 27 was still climbing after 700 us, and at code 31 the pulses lost their sign. At tt, in runs from the operating point, code 1 converted +-20 fF and code 31 converted +-200 fF (2.55 to 2.56 us at code 31, convert_code1 and convert_code31 records, extracted current amplifier), and the model converts codes 27 to 31 at ff_hot (model_codes record).
 
 ## Electrical characteristics
 
@@ -108,7 +110,7 @@ Figures of the CI run of commit 5d90013. Typ is the mean at tt, and for the late
 | Zero-dC offset, untrimmed | mean +- 3 sigma, 30 samples, tt | -5.06 | 0.791 | 6.64 | fF | extracted, all five blocks |
 | Full-scale drift | 0 to 70 C, tt | 0.385 | 0.472 | 0.558 | % | extracted, all five blocks |
 | Sign-change latency | +-10 to +-200 fF, mismatch at tt | 0.485 | 2.49 | 2.49 | CLK periods | extracted, all five blocks |
-| Supply power | converting, 1.8 V, tt | 17.1 | 17.1 | 17.1 | uW | extracted, all five blocks |
+| Supply power | converting, +100 fF, 1.8 V, tt | 17.1 | 17.1 | 17.1 | uW | extracted, all five blocks |
 | Bias start-up, 1 us ramp | to 5% of final current, after the ramp | 0.362 | 0.465 | 0.943 | us | extracted, all five blocks |
 | Bias start-up, 1 ms ramp | the same; 0 when settled before the ramp ends | 0 | 0 | 0 | us | extracted, all five blocks |
 | CMFB phase margin |  | 56.6 | 60.1 | 60.3 | deg | extracted, all five blocks |
@@ -126,6 +128,6 @@ Figures of the CI run of commit 5d90013. Typ is the mean at tt, and for the late
 
 ## Curves
 
-The curves are generated by scripts/plots.py (`make plots`). The transfer curve and resolution against code come from the model's records (`make model-records`), with the transistor points of the linearity row from the CI run of commit 16b9dff. Codes marked as out of the CMFB's range are those of the DAC code section. The sign change is the overrange record at tt.
+The curves are generated by scripts/plots.py (`make plots`). The transfer curve and resolution against code come from the model's records (`make model-records`), with the transistor points of the linearity row from the CI run of commit 16b9dff. The plot marks a code as out of the CMFB's range where the model's operating point puts the common mode outside it. Because the model starts from the operating point, code 26 at ss_cold is not marked, although it fails after a supply ramp (DAC code). The sign change is the overrange record at tt.
 
 ![transfer](plots/transfer.png) ![resolution against code](plots/resolution_code.png) ![sign change](plots/sign_change.png) ![drawn blocks](layout.png)

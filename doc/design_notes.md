@@ -113,7 +113,7 @@ The first CI run with the two-step sweep (clean clone of 7b30329) failed the fau
 
 ### DAC codes above 26 at the slow corner
 
-The model's resolution-against-code record at ss_cold jumped at codes 27 to 31 (gains of 25.6 to 100 ns/fF against 15.6 at code 26). I_D and dI_B always flow into the integrator nodes, and the CMFB takes their sum, 7.6 nA per code, out of the amplifier. At ss, 1.62 V, 0 C with high resistors its range ends near code 26: the noise run's common mode rose from 0.82 V at code 10 to 0.93 V at code 24 and 1.03 V at code 26, then jumped to 1.52 V at code 27. Transistor runs at ss_cold (`signoff sim signoff/vitra.toml convert --at code=N --corner ss_cold`, 700 us each) agree. At code 26 the common mode settled at 1.055 V and the full-scale pulses were 3.00 and 3.03 us. At code 27 the pulses were still right (2.85 us), but the common mode was still climbing, from 1.05 V at 100 us to 1.30 V at 700 us. At code 31 it climbed by about 45 mV per CLK period to 1.56 V, the pulses at +200 fF collapsed and changed sign, and at -200 fF they were 7.1 us wide against about 2.6 us. The converter is therefore specified for codes 1 to 26 at every corner, and the datasheet says so. The model's code record now prints the noise run's common mode and flags a code whose node capacitance has moved more than 5% from code 1's (15.6 pF against 9.1 pF at code 27), and the plot marks those codes. A first fix put two noiseless DC sources on the nodes of the noise run to take the DAC's currents back out, on the idea that the DAC runs only during a pulse. That was wrong, because the steered currents always flow into one node or the other, so the op with the DAC's current in the nodes is the converter's, and the fix was dropped before it was committed. Widening the range would need more standing current in the amplifier's loads, and so a new layout of the amplifier, and was not attempted, because the specification asks for code 10.
+The model's resolution-against-code record at ss_cold jumped at codes 27 to 31 (gains of 25.6 to 100 ns/fF against 15.6 at code 26). I_D and dI_B always flow into the integrator nodes, and the CMFB takes their sum, 7.6 nA per code, out of the amplifier. At ss, 1.62 V, 0 C with high resistors its range ends near code 26: the noise run's common mode rose from 0.82 V at code 10 to 0.93 V at code 24 and 1.03 V at code 26, then jumped to 1.52 V at code 27. Transistor runs at ss_cold (`signoff sim signoff/vitra.toml convert --at code=N --corner ss_cold`, 700 us each) agree. At code 26 the common mode settled at 1.055 V and the full-scale pulses were 3.00 and 3.03 us. At code 27 the pulses were still right (2.85 us), but the common mode was still climbing, from 1.05 V at 100 us to 1.30 V at 700 us. At code 31 it climbed by about 45 mV per CLK period to 1.56 V, the pulses at +200 fF collapsed and changed sign, and at -200 fF they were 7.1 us wide against about 2.6 us. These runs start from the operating point. After a supply ramp code 26 fails at ss_cold, because the DAC lifts the common mode out of the CMFB's range before the amplifier is biased, so only code 10 is specified (datasheet, DAC code). The model's code record now prints the noise run's common mode and flags a code whose node capacitance has moved more than 5% from code 1's (15.6 pF against 9.1 pF at code 27), and the plot marks those codes. A first fix put two noiseless DC sources on the nodes of the noise run to take the DAC's currents back out, on the idea that the DAC runs only during a pulse. That was wrong, because the steered currents always flow into one node or the other, so the op with the DAC's current in the nodes is the converter's, and the fix was dropped before it was committed. Widening the range would need more standing current in the amplifier's loads, and so a new layout of the amplifier, and was not attempted, because the specification asks for code 10.
 
 ### A standard-Vt release device no longer fails the start-up row
 
