@@ -54,7 +54,7 @@ The figures are from the `signoff run` that `.ci/run` made on a clean clone of c
 | third pulse after reset, +200 and -100 fF (own row) | +-1 fF | -0.25 fF | -0.39 fF | -0.29 fF | extracted | settle_reset |
 | third pulse of a new sign, +200 to -50 and -30 to +30 fF (own row, open) | +-1 fF | 2.57 fF | 2.63 fF | 1.78 fF | extracted | settle_sign |
 
-The flow rows time the logic at the kit's slow and fast Liberty in one run. The four planted faults were each caught: the divider resetting CK2 high (logic bench), a DAC unit on the wrong bit (idac_ratio), the comparator's inputs swapped (cmp_delay), and a CMFB tail gate drawn on the wrong net in the amplifier's layout (LVS). signoff/camp.toml passed with zero DRC errors and an LVS match of 215 devices, and signoff/vitra_crossings.toml holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors (0.40 us and 38.9 ns), where both once failed. `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts at tt, at 7.93 to 7.98 us and 2.55 to 2.56 us (`make records`, doc/records). These runs start from the operating point. After a supply ramp at ss_cold code 26 fails, because the CMFB is out of its range and the common mode stays high, so code 10 is the code specified (doc/datasheet.md, DAC code).
+The flow rows time the logic at the kit's slow and fast Liberty in one run. The four planted faults were each caught: the divider resetting CK2 high (logic bench), a DAC unit on the wrong bit (idac_ratio), the comparator's inputs swapped (cmp_delay), and a CMFB tail gate drawn on the wrong net in the amplifier's layout (LVS). signoff/camp.toml passed with zero DRC errors and an LVS match of 215 devices, and signoff/vitra_crossings.toml holds the bias start-up and the comparator delay at ss, 1.62 V, 0 C with low resistors and capacitors (0.40 us and 38.9 ns), where both once failed. `make crossings` runs the blocks' short benches at all four crossings of the specification's ranges, and doc/records keeps what they printed. At codes 1 (+-20 fF) and 31 (+-200 fF) the converter settles and converts at tt, at 7.93 to 7.98 us and 2.55 to 2.56 us (`make records`, doc/records). These runs start from the operating point. After a supply ramp at ss_cold code 26 fails (doc/datasheet.md, DAC code), so code 10 is the code specified.
 
 ## Layout
 
